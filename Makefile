@@ -1,0 +1,49 @@
+# ==========================================================================
+# Makefile
+# Build, simulate and test the MIRGA front end
+# ==========================================================================
+
+PYTHON   ?= python3
+CONFIG   := signoff/mirga.toml
+BENCHES  := sparam noise stability trim tran
+PACKAGES := numpy scipy scikit-rf gdstk matplotlib pytest
+
+.PHONY: setup sim test pytest signoff clean
+
+# --------------------------------------------------------------------------
+# Setup
+# --------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; \
+	done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT has no sky130A"; exit 1; }
+
+# --------------------------------------------------------------------------
+# Typical benches and their table
+# --------------------------------------------------------------------------
+sim: setup
+	@mkdir -p build/sim
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1 \
+	    || { cat build/sim/$$bench.log; exit 1; }; \
+	  grep -E '^[A-Za-z_0-9]+ += ' build/sim/$$bench.log || true; \
+	done
+	$(PYTHON) -m mirga.table build/sim > build/sim/table.md
+	@cat build/sim/table.md
+
+# --------------------------------------------------------------------------
+# What CI runs
+# --------------------------------------------------------------------------
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

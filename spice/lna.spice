@@ -1,0 +1,79 @@
+* ==========================================================================
+* lna.spice
+* Shunt-feedback cascode LNA with range switch
+* ==========================================================================
+* The trim array sits outside this block between feedback_drain and
+* feedback_gate, so both feedback nodes are ports.
+
+.subckt lna in src drain feedback_drain feedback_gate low_gain vgate vcas vdd vss
+
+* ------------------------------------------------------------------------
+* Input coupling and gate bias
+* ------------------------------------------------------------------------
+* Cin 40 pF, 13 ohm at 0.3 GHz
+XCin1   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCin2   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Rgb 2 kohm, settles the gate in 0.1 us
+XRgb    gate  vgate  vss sky130_fd_pr__res_high_po w=1 l=5
+
+* ------------------------------------------------------------------------
+* Input devices
+* ------------------------------------------------------------------------
+* M1a, about a fifth of M1, alone in the low range
+XM1a    mid_a gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
++ ad=17.4  as=18.85 pd=126.96 ps=137.54
+* M1b, turned off through its cascode in the low range
+XM1b    mid_b gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=440 nf=88
++ ad=63.8  as=65.25 pd=465.52 ps=476.1
+
+* ------------------------------------------------------------------------
+* Cascodes and M2b gate selector
+* ------------------------------------------------------------------------
+* M2b at half the width of M1b, because its drain junction sets the drain
+* pole. M2a keeps the width of M1a, as it carries all of the low-range current.
+XM2a    drain vcas   mid_a vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
++ ad=17.4  as=18.85 pd=126.96 ps=137.54
+XM2b    drain gate_b mid_b vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
++ ad=31.9  as=33.35 pd=232.76 ps=243.34
+* pass and pull-down, no DC load on vcas
+XMpass  gate_b low_gain vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMsel   gate_b low_gain vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------
+* RL 150 ohm, 0.68 V drop at 4.5 mA
+XRL     vdd   drain  vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+
+* ------------------------------------------------------------------------
+* Feedback DC blocks and low-range resistor
+* ------------------------------------------------------------------------
+* Cfd 10 pF, because its bottom plate loads the drain pole
+XCfd    drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* Cfg 30 pF, 18 ohm beside Rf at 0.3 GHz
+XCfg    feedback_gate gate   sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+* Rlow about 400 ohm with its switch, in parallel with the array
+XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+XMlow   low_mid low_gain feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
++ ad=7.25  as=8.7   pd=52.9   ps=63.48
+
+* ------------------------------------------------------------------------
+* Bias bypass
+* ------------------------------------------------------------------------
+XCvcas  vcas  vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvgate vgate vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------
+* Gate and drain run across the M1 and M2 rows and to the MIM block, about
+* 150 um of metal each. The bottom plate of Cfd (about 67 fF) lands on the
+* drain until extraction gives it.
+Cwire_gate   gate  vss 40f
+Cwire_drain  drain vss 40f
+Cplate_cfd   drain vss 67f
+Cwire_src    src   vss 30f
+.ends lna

@@ -1,0 +1,18 @@
+* ==========================================================================
+* mirga.spice
+* MIRGA top: core, bias and coils
+* ==========================================================================
+* The decks include this file. The cells mirga_core and mirga_bias come
+* from their own files through the signoff configuration.
+
+.include coils.spice
+
+.subckt mirga rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss
+Xcore   in src rf_out low_gain trim0 trim1 trim2 trim3
++ vgate vcas vcm vfollow vsink vdd vss mirga_core
+Xbias   iref low_gain vgate vcas vcm vfollow vsink vdd vss mirga_bias
+* Lg 1.2 nH, sized with the loop phase
+Xlg     rf_in in  coil inductance=1.2n
+* Ls 0.15 nH to the package ground
+Xls     src   vss coil inductance=0.15n
+.ends mirga

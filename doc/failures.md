@@ -1,0 +1,24 @@
+# MIRGA design failures
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+## 1. High-range gain fell 1.9 dB by 2 GHz
+
+The first LNA cut had Cfd at 30 pF, whose bottom plate (about 0.2 pF) sits
+on the drain, and cascodes as wide as M1. At tt with ideal bias sources the
+gain fell from 12.0 dB at 1 GHz to 10.1 dB at 2 GHz and S11 reached
+-8.5 dB at 2 GHz. Because Cfd is only a few ohms at RF, its plate loads the
+drain whichever way it faces.
+
+Fix: Cfd was cut to 10 pF (67 fF of plate) and M2b to half the width of
+M1b. Flatness became 0.7 dB and S11 -13 dB in the same run.
+
+## 2. M1a left saturation in the low range
+
+With M2a cut to half width as well, the low range put all of M1a's 4 mA
+through a 60 um cascode, so the M1a drain sat at 0.15 V, gm stalled near
+25 mS and the low-range gain came out at -0.4 dB.
+
+Fix: M2a keeps the width of M1a, and vcas rises in the low range (the bias
+replica carries the range switch as well), which brings the M1a drain to
+0.3 V and the gain to 3.2 dB.
