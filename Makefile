@@ -29,9 +29,11 @@ sim: setup
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1 \
 	    || { cat build/sim/$$bench.log; exit 1; }; \
-	  grep -E '^[A-Za-z_0-9]+ += ' build/sim/$$bench.log || true; \
+	  grep '^row ' build/sim/$$bench.log; \
 	done
-	$(PYTHON) -m mirga.table build/sim > build/sim/table.md
+	@for bench in $(BENCHES); do \
+	  tail -n +3 build/signoff/mirga.sim.$$bench/spec/table.md; \
+	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|' > build/sim/table.md
 	@cat build/sim/table.md
 
 # --------------------------------------------------------------------------

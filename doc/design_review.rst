@@ -99,3 +99,37 @@ and the run that covers it.
      - minor
      - The sink is 0.5 um long.
      - nf_high and nf_high_stretch. Run at tt.
+
+3 Cases from the second reading
+===============================
+
+The second reading raised one case. The table gives the case, its severity,
+what was run and the row or item that keeps it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Case
+     - Severity
+     - Run and fix
+     - Covered by
+   * - C1
+     - The trim span of the plan (Rf from 900 to 250 ohm) is about 3 dB,
+       narrower than a pre-trim spread of about +-2 dB at the crossed
+       corners, and the CI corners pair ss with high R and ff with low R,
+       where the errors were expected to cancel.
+     - serious
+     - The array was widened to about 4 kohm at code 0 and 177 ohm at
+       code 15. At tt the span about code 8 is +2.7 and -2.0 dB in the
+       high range and +2.8 and -2.2 dB in the low range. The trim bench
+       was run once by hand at the two crossings (ss with low R, ff with
+       high R, 27 C, 1.8 V) and gave covers of 1.71 and 0.64 dB, and 1.63
+       and 0.56 dB. In this design the resistor sheet sets most of the
+       gain, so the CI corners are the wider ones (ss with high R reads
+       13.6 dB before trim and ff with low R 10.2 dB) and the crossings
+       the milder ones.
+     - trim_cover_high and trim_cover_low at ss and ff in CI. The
+       crossing rows wait for the crossing run, which is listed in
+       signoff/pending.

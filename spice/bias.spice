@@ -20,7 +20,7 @@ xmirror    pbias       iref       vss         vss  sky130_fd_pr__nfet_01v8     l
 
 * PMOS units of 10 um at 10 uA
 xp_ref     pbias       pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=100   nf=10  ad=29     as=29     pd=105.8  ps=125.8  $ 10 units
-xp_rep     vcas        pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=200   nf=20  ad=58     as=58     pd=222.4  ps=222.4  $ 20 units
+xp_rep     vcas        pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=180   nf=18  ad=52.2   as=52.2   pd=200.2  ps=200.2  $ 18 units
 xp_fol     vfollow     pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=150   nf=15  ad=43.5   as=43.5   pd=168.7  ps=168.7  $ 15 units
 xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=40    nf=4   ad=11.6   as=11.6   pd=42.32  ps=62.32  $ 4 units
 
@@ -30,7 +30,7 @@ xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l
 * Sections a and b keep the 5 um fingers of the core, because narrower
 * fingers miss its current density by up to 60 % at the cold corners. They
 * are split 1:3 rather than the core's 3:11, since 14 fingers would draw
-* 560 uA. At 200 uA this gives 5.3 mA in M1 in the high range and 4.6 mA in
+* 560 uA. At 180 uA this gives 4.8 mA in M1 in the high range and 4.2 mA in
 * M1a alone in the low range, which centres code 8 at 12 dB and 3 dB.
 * The resistor lifts vcas above vgate by about 0.3 V, which puts the M1
 * drain near 0.27 V. Note that vcas must carry no DC current. Its source

@@ -35,9 +35,11 @@ XM2a    drain vcas   mid_a vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
 + ad=17.4  as=18.85 pd=126.96 ps=137.54
 XM2b    drain gate_b mid_b vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
 + ad=31.9  as=33.35 pd=232.76 ps=243.34
-* pass and pull-down, no DC load on vcas
-XMpass  gate_b low_gain vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1
-+ ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Pass and pull-down, no DC load on vcas. The pass sees a gate drive of only
+* vcas (about 1 V) against a cold PMOS threshold near 1 V, so it is wide to
+* charge Csel within the power-up window.
+XMpass  gate_b low_gain vcas vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8
++ ad=5.8   as=7.25  pd=42.32  ps=52.9
 XMsel   gate_b low_gain vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -53,8 +55,8 @@ XRL     vdd   drain  vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 * ------------------------------------------------------------------------
 * Cfd 10 pF, because its bottom plate loads the drain pole
 XCfd    drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* Cfg 30 pF, 18 ohm beside Rf at 0.3 GHz
-XCfg    feedback_gate gate   sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+* Cfg 20 pF, 27 ohm beside Rf at 0.3 GHz
+XCfg    feedback_gate gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * Rlow about 400 ohm with its switch, in parallel with the array
 XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 XMlow   low_mid low_gain feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10

@@ -11,7 +11,7 @@
 * LNA gate least. A switch width of 18 um keeps Ron near 4 % of the strip
 * at ss, 1.71 V and 85 C, with low resistors included.
 .subckt trim_unit drain_end gate_end bit vss
-+ width=1 length=5.3 switch_width=18
++ width=1 length=7.1 switch_width=18
 XRstrip  drain_end inner vss sky130_fd_pr__res_high_po w={width} l={length}
 XMswitch gate_end  bit   inner vss sky130_fd_pr__nfet_01v8 l=0.15 w={switch_width} nf=4
 + ad={0.29*switch_width/2}  as={0.29*switch_width*3/4}
@@ -27,11 +27,11 @@ XMswitch gate_end  bit   inner vss sky130_fd_pr__nfet_01v8 l=0.15 w={switch_widt
 * Strip sizes
 * base_length moves Rf at code 0, and length in trim_unit moves the step and so Rf at code 15.
 .param base_width  = 1
-.param base_length = 19.35
+.param base_length = 48.1
 .param hold_width  = 1
 .param hold_length = 9.6
 
-* Base, four unit strips in parallel
+* Base, four strips of the unit width in parallel
 XRbase1  drain_end gate_end vss sky130_fd_pr__res_high_po w={base_width} l={base_length}
 XRbase2  drain_end gate_end vss sky130_fd_pr__res_high_po w={base_width} l={base_length}
 XRbase3  drain_end gate_end vss sky130_fd_pr__res_high_po w={base_width} l={base_length}

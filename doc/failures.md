@@ -22,3 +22,15 @@ through a 60 um cascode, so the M1a drain sat at 0.15 V, gm stalled near
 Fix: M2a keeps the width of M1a, and vcas rises in the low range (the bias
 replica carries the range switch as well), which brings the M1a drain to
 0.3 V and the gain to 3.2 dB.
+
+## 3. High range dead after a cold power-up
+
+In the first whole-circuit transient at -40 C the high-range gain was
+near 0 dB and the supply power 11 mW, while the S-parameters at the same
+point were normal. The M2b gate was still at 0.7 V, not at vcas, 1.2 us
+after the supply ramp. Its PMOS pass (2 um) has a gate drive of only vcas,
+about 1 V, against a cold threshold of nearly the same, and it charged the
+1.8 pF gate bypass far too slowly.
+
+Fix: the pass is 40 um wide. The row function then read 0.6 dB at ss and
+-40 C.
