@@ -34,15 +34,15 @@ and the run that covers it.
      - Lg of 1.2 nH and a drain node under 0.3 pF, the bottom plate of
        Cfd included. Cfd was cut to 10 pF and M2b to half width once the
        first simulation showed the plate's weight.
-     - sparam rows flatness_high, s11_high and s11_low. Run at tt (see
-       the README). The other corners run in CI.
+     - sparam rows flatness_high, s11_high and s11_low, met at every
+       corner in CI (worst 1.20 dB, -11.98 dB and -9.09 dB).
    * - R2
      - tt, code 8. The first gain equation left out the pin-to-gate
        divider, the cascode share, the follower's output resistance and
        its body factor, so both ranges were centred low.
      - fatal
      - Code 8 is centred at 12.0 dB and 3.0 dB at the pin by simulation.
-     - function_typical, trim_cover_high, trim_cover_low. Run at tt.
+     - function_typical, trim_cover_high, trim_cover_low, met in CI.
    * - R3
      - High range, tt. Rin runs from about 108 ohm at code 0 to 33 ohm at
        code 15, so a model that takes the gate voltage as the pin voltage
@@ -55,16 +55,20 @@ and the run that covers it.
      - tt, range change. Rgb of 10 kohm and 50 kohm hold resistors with
        30 pF blocks settle in 5 to 12 us.
      - serious
-     - Rgb of 2 kohm and hold resistors of 2 to 5 kohm.
+     - Rgb of 2 kohm, hold resistors of 3.5 kohm and Cfg of 20 pF.
      - tran bench, which prints the settling time after power-up and
-       after the range change. Run at tt.
+       after the range change, held by the project rows settle_power_up
+       and settle_range. Run at every corner in CI. The range change
+       settles within 1 us. Power-up takes up to 1.33 us and is listed in
+       signoff/pending.
    * - R5
      - ss, 1.71 V, 85 C, high R. PTAT current and the positive TC of
        res_high_po put the drain 0.15 V above the edge of M2.
      - serious
      - M1 near gm/Id 15 in the high range.
-     - Row function at ss in CI. The -20 dBm tran runs at that corner
-       and at the ff, high R crossing are not yet run.
+     - Row function at ss in CI, met at 2.1 dB. The drain voltage there
+       was not recorded, and the -20 dBm tran runs at that corner and at
+       the ff, high R crossing are not yet run.
    * - R6
      - Low range, tt. With the input matched the shunt feedback gives only
        1 to 2 dB of IIP3, so M1 at gm/Id 12 to 15 misses 0 dBm.
@@ -79,7 +83,9 @@ and the run that covers it.
      - serious
      - Code 8 centred in dB. The trim bench prints S11 at the picked codes
        and the project row s11_trimmed holds it at -8 dB.
-     - Row s11_trimmed in CI. The crossing run is not yet made.
+     - Row s11_trimmed in CI. It misses at ff with low R (-6.63 dB at
+       code 3) and is listed in signoff/pending. The crossing run is not
+       yet made.
    * - R8
      - The locked rows imply about 114 runs, and microsecond settling makes
        each tran run 5 to 10 minutes.
@@ -98,7 +104,8 @@ and the run that covers it.
        band and the 4 dB stretch row keeps about 10 % of margin.
      - minor
      - The sink is 0.5 um long.
-     - nf_high and nf_high_stretch. Run at tt.
+     - nf_high and nf_high_stretch, run at every corner in CI. nf_high
+       misses at ff and 85 C (5.68 dB) and is listed in signoff/pending.
 
 3 Cases from the second reading
 ===============================

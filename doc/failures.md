@@ -34,3 +34,14 @@ about 1 V, against a cold threshold of nearly the same, and it charged the
 
 Fix: the pass is 40 um wide. The row function then read 0.6 dB at ss and
 -40 C.
+
+## 4. Power-up settling beyond 1 us
+
+The tran bench put the drain within 5 mV of its final value 1.3 us after
+the start of the supply ramp at ss and -40 C. The gate charges through Rgb
+and the output resistance of the bias into Cin and Cfg, about 70 pF.
+
+Fix, in part: Cfg was cut from 30 pF to 20 pF, which also flattened the
+high-range gain. The range change now settles within 1 us at every corner
+of the run. Power-up still takes 1.33 us at ss and stays on the pending
+list, because halving Cin as well raised S11 by up to 4 dB.
