@@ -10,14 +10,7 @@
 * Fixture
 * ------------------------------------------------------------------------
 .param code=8 low=0
-Vsupply vdd      0 {vdd}
-Vground vss      0 0
-Bref    vdd      iref I = {100u * (temper + 273.15) / 300.15}
-Vlow    low_gain 0 {vdd * low}
-Vtrim0  trim0    0 {vdd * (code - 2 * floor(code / 2))}
-Vtrim1  trim1    0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-Vtrim2  trim2    0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-Vtrim3  trim3    0 {vdd * floor(code / 8)}
+.include fixture.spice
 Vin     rf_in    0 dc 0 ac 1 portnum 1 z0 50
 Vout    rf_out   0 dc 0 portnum 2 z0 100
 Xdut    rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga

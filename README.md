@@ -90,8 +90,10 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 `.ci/run` checks for the tools, installs the Python packages, prints
-`signoff/pending` and calls `make test`. On the 8-core machine here the
-whole signoff run takes about 2 minutes and all of CI about 3 minutes.
+`signoff/pending` and calls `make test`. On a clean clone on the 8-core
+machine here, with an empty HOME, CI took 1 minute 42 seconds, of which the
+signoff run took 97 seconds. The Python packages were already installed,
+so pip had nothing to fetch.
 
 ## 4 Files
 
@@ -106,7 +108,7 @@ The table below lists where each part lives.
 | spice/bias.spice | mirga_bias, the cascode mirror and bias levels |
 | spice/coils.spice | Lg and Ls as lumped coils with a Q of 8 |
 | spice/mirga.spice | the top cell, which the decks include |
-| benches/ | sparam, noise, stability and tran decks |
+| benches/ | sparam, noise, stability and tran decks, and the fixture of the AC decks |
 | mirga/ | S-parameter reduction, Touchstone I/O and the production trim |
 | signoff/ | mirga.toml, the locked limits and the pending list |
 | doc/ | design review record, design failures and attempts |
