@@ -13,7 +13,7 @@
 * Cin 40 pF, 13 ohm at 0.3 GHz
 XCin1   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCin2   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* Rgb 2 kohm, settles the gate in 0.1 us
+* Rgb 2 kohm, a 0.15 us mode with Cin and Cfg
 XRgb    gate  vgate  vss sky130_fd_pr__res_high_po w=1 l=5
 
 * ------------------------------------------------------------------------
@@ -47,7 +47,7 @@ XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------
-* RL 150 ohm, 0.68 V drop at 4.5 mA
+* RL 150 ohm, 0.72 V drop at 4.8 mA
 XRL     vdd   drain  vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 
 * ------------------------------------------------------------------------
