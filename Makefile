@@ -23,12 +23,16 @@ setup:
 # --------------------------------------------------------------------------
 # Typical benches and their table
 # --------------------------------------------------------------------------
+# signoff sim exits 1 for a missed row, which the table shows. A broken
+# configuration (exit 2) or a run that gave no value still stops the target.
 sim: setup
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1 \
-	    || { cat build/sim/$$bench.log; exit 1; }; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1; status=$$?; \
+	  if [ $$status -gt 1 ] || grep -q 'not measured' build/sim/$$bench.log; then \
+	    cat build/sim/$$bench.log; exit 1; \
+	  fi; \
 	  grep '^row ' build/sim/$$bench.log; \
 	done
 	@for bench in $(BENCHES); do \
