@@ -8,7 +8,7 @@ CONFIG   := signoff/mirga.toml
 BENCHES  := sparam noise stability trim tran
 PACKAGES := numpy scipy scikit-rf gdstk matplotlib pytest
 
-.PHONY: setup sim test pytest signoff clean
+.PHONY: setup sim layout test pytest signoff clean
 
 # --------------------------------------------------------------------------
 # Setup
@@ -39,6 +39,13 @@ sim: setup
 	  tail -n +3 build/signoff/mirga.sim.$$bench/spec/table.md; \
 	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|' > build/sim/table.md
 	@cat build/sim/table.md
+
+# --------------------------------------------------------------------------
+# Drawn blocks, checked alone until the core is assembled
+# --------------------------------------------------------------------------
+layout: setup
+	$(PYTHON) layout/trim_array.py
+	$(PYTHON) layout/buffer.py
 
 # --------------------------------------------------------------------------
 # What CI runs

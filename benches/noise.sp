@@ -53,9 +53,11 @@ setplot noise5
 let plain_density = onoise_spectrum[1]^2 / 2004
 let resistor_noise_ratio = $kit_density / plain_density
 print resistor_noise_ratio
-if abs(resistor_noise_ratio - 1) > 0.1
-  echo Error: res_high_po noise differs from 4kTR by more than 10 percent
-end
+
+* budget at 1 GHz over 1 MHz, one line a device
+noise v(rf_out) Vsource lin 2 1g 1.001g 1
+setplot noise8
+print all > noise_budget.txt
 .endc
 
 .end

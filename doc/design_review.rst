@@ -140,3 +140,178 @@ what was run and the row or item that keeps it.
      - trim_cover_high and trim_cover_low at ss and ff in CI. The
        crossing rows wait for the crossing run, which is listed in
        signoff/pending.
+
+4 Cases from the review of the first cut
+========================================
+
+The first cut was simulated with its own decks at every corner, and eight
+cases were raised. The table gives each case, its severity, the fix or the
+reason for none, and the run that covers it. Figures after a fix are
+schematic figures with MIM plate estimates, from `signoff sim` at ss, tt
+and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - nf_high misses, 5.68 dB at ff, 85 C, 1.71 V. M1's channel noise is
+       56 to 61 % of F - 1 at every point, three times the plan's budget.
+     - serious
+     - The noise bench prints its budget at 1 GHz as figures. More M1
+       current is the one lever found (doc/attempts/nf_high.md). It needs
+       the drain shunt trim of section 5, which is reviewed and not built.
+     - nf_high in CI, pending at 5.85 dB (ff, 85 C, 1.71 V) with three
+       recorded attempts. The budget figures are printed at every point.
+   * - V2
+     - The trimmed high gain keeps 0.02 dB of margin (11.02 dB at ss,
+       -40 C, 1.71 V), as the gain rises about 0.8 dB from -40 to 85 C and
+       0.4 dB from 1.71 to 1.89 V.
+     - serious
+     - None yet. The rise follows the resistors' TC at a PTAT current, and
+       the reviewed bias of section 5 cuts the temperature part at tt to
+       0.7 dB in scratch runs. M1's current also rises 3.6 % with the
+       supply, through the PMOS mirror and the short M1.
+     - gain_high_trimmed and its mismatch row in CI, met at 11.07 dB and
+       11.002 dB (ff, 85 C, 1.71 V, sample 1).
+   * - V3
+     - The range step drifts from 8.54 to 9.18 dB over temperature at tt
+       and reaches 9.75 dB at ff, 85 C, 1.89 V.
+     - serious
+     - Runs of the low-range density of M1a found the cause
+       (doc/attempts/step_trimmed.md). A density ratio of 2 leaves
+       0.17 dB of drift. It is part of section 5 and not built.
+     - step_trimmed and its mismatch row in CI, pending at 9.53 and
+       9.78 dB.
+   * - V4
+     - S11 at the picked code misses, -6.63 dB at ff, 85 C, 1.71 V, code 3,
+       the failing case of review R7.
+     - serious
+     - A drain shunt on the same trim bits holds Rin over the codes
+       (doc/attempts/s11_trimmed.md). Reviewed in section 5, not built.
+     - s11_trimmed in CI, pending at -6.25 dB.
+   * - V5
+     - In the low range the M1a drain sits at 0.20 V at ss, -40 C, 1.71 V.
+       The low-range IIP3 is -2.2 dBm at that point and the gain
+       compresses by 1 dB at -15 dBm a tone.
+     - serious
+     - None yet. The large-signal and two-tone runs are not built.
+     - The large-signal and two-tone runs, listed in signoff/pending, and
+       iip3_low once the model exists.
+   * - V6
+     - The noise bench's resistor check only echoed a line, so it could
+       never fail.
+     - minor
+     - The ratio is a figure held between 0.9 and 1.1 by the project row
+       resistor_noise.
+     - resistor_noise in CI at tt, met at 1.000.
+   * - V7
+     - The row function keeps 0.29 dB (2.71 dB at ff, 85 C, 1.71 V) before
+       extraction.
+     - serious
+     - Lg and Ls were retuned with the plates of V8, which moved the
+       worst point to 2.51 dB.
+     - function in CI, met at 2.51 dB. Extraction is not yet run.
+   * - V8
+     - The bottom plates of Cin and Cfg (about 17 fF a 30 x 30 um unit)
+       land on the gate, about 0.57 pF after extraction against 40 fF in
+       the schematic.
+     - fatal
+     - Every MIM is the 30 x 30 um unit, repeated, with its plate carried
+       as an estimated load: Cin's on the pin side, Cfg's and Cfd's on the
+       array side, Cc's on the follower gate and Cout's on the follower
+       source. With them S11 of the low range fell to -6.7 dB, so Lg went
+       to 2.1 nH and Ls to 0.25 nH (doc/failures.md, note 5).
+     - sparam rows in CI at every corner: s11_high -11.77 dB, s11_low
+       -8.67 dB and flatness_high 1.19 dB at worst.
+
+5 Review of the drain shunt trim
+================================
+
+Cases V1, V3 and V4 led to a changed plan: M1 and M2 twice as wide at the
+same current density, and a second binary array on the same trim bits that
+shunts the array's drain end to a bypassed node held at vcm, so that each
+code step lowers the gain while Rin stays near 50 ohm. A reviewer who had
+only the specification and the changed plan worked cases through it, by
+hand and with a rebuild of its own (ideal bias and resistors, so its
+absolute gains are indicative). The change is not built. The table gives
+each finding with the fix that it needs before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The shunt carries no DC, so the whole 9.6 mA drops on the 89 ohm
+       RL. At ss, high R, 85 C, 1.71 V that is 1.19 V and the drain sits
+       at 0.52 V, 0.23 V short of the plan's 0.45 V plus 0.3 V of swing.
+       The plan's 0.6 V drop at tt was figured on the shunted load.
+     - serious
+     - Budget the drop on RL itself, with RL near 70 ohm, or show in a
+       large-signal run that less swing is enough. A scratch operating
+       point of a 106 ohm cut gave 0.43 V there (doc/failures.md, note 6).
+     - The drain and the M2 drain-source voltage in the tran bench at that
+       corner, and the large-signal run.
+   * - D2
+     - Each off switch leaves its capacitance (about 20 fF with wiring for
+       a 25 um switch) at the far end of its unit. With it, S11 at 2 GHz at
+       code 0 is -7.0 dB at ff, low R, 85 C and -5.8 dB at ss, high R,
+       85 C, where the gain also falls 1.9 dB from 1 to 2 GHz.
+     - serious
+     - Place each shunt switch at the drain end of its unit or halve its
+       width, carry the switch and unit parasitics in the schematic, and
+       retune Lg for the larger gate capacitance.
+     - The sparam and stability benches at codes 0, 8 and 15 in both
+       ranges at every corner.
+   * - D3
+     - Cfd and the shunt bypass add about 100 ohm of reactance at 0.3 GHz
+       in series with the shunt, so at code 15 the gain at 0.3 GHz is 1.6
+       to 1.8 dB above its 1 GHz value, beyond the 1.5 dB of
+       flatness_high at the codes that slow parts pick.
+     - serious
+     - A bypass near 36 pF and Cfd near 20 pF, sized with D2, because a
+       larger Cfd costs S11 at 2 GHz.
+     - Flatness at code 15 from the runs of D2.
+   * - D4
+     - With Rlow unchanged the range step at code 8 falls by about 1.3 dB
+       and the low-range span is 4.2 dB, not 5.6 dB.
+     - serious
+     - Rlow near 210 ohm, or a lower low-range current. The scratch cut of
+       doc/attempts/step_trimmed.md, attempt 4, already uses Rlow of
+       200 ohm and reads a 8.8 dB step at tt.
+     - step_db and cover_low_db of the trim bench at every corner.
+   * - D5
+     - Equal conductance steps put the dB centre of the trim near code 6,
+       not 8 (+3.0 and -1.9 dB about code 8 in the rebuild), and the
+       steps run from 0.43 to 0.23 dB, so half a step can take 0.22 dB
+       against 0.13 dB in the gain-error budget.
+     - serious
+     - A shunt step about 25 % larger with the feedback step at 1/7.5 of
+       it, or a pre-trim code at the dB centre, and half a step budgeted
+       at 0.25 dB.
+     - cover_high_db and cover_low_db at every corner and in the crossing
+       run.
+   * - D6
+     - M2 at 720 um puts about 0.44 pF on the drain alone, and the node
+       totals about 0.7 pF against the 0.3 pF of the plan.
+     - minor
+     - Restate the drain budget near 0.75 pF and check flatness at code 0
+       as well as code 8.
+     - The 2 GHz flatness at code 0 at ss, high R, 85 C.
+
+The reviewer found these parts sound: 29 mW at tt by hand, Rin of 56, 54
+and 52 ohm at codes 0, 8 and 15 at 1 GHz, Rollett K above 34 in both ranges
+at codes 0, 8 and 15, 0.05 to 0.085 of F - 1 from the shunt array, the
+shunt switches over a 0.3 V swing, the new held node within 6 mV of 0.5 V
+at 1 us, and about 760 CPU seconds more for separate code 0 and code 15
+sweeps.

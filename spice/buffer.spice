@@ -8,9 +8,13 @@
 * ------------------------------------------------------------------------
 * Follower input
 * ------------------------------------------------------------------------
-* Cc 4 pF with 10 kohm, corner at 4 MHz
-XCc     drain follow_gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-XRfg    follow_gate vfollow vss sky130_fd_pr__res_high_po w=1 l=30
+* Cc 3.6 pF with 10 kohm, corner at 4 MHz. Every MIM is built from the
+* drawn 30 x 30 um unit, repeated as instances.
+XCc1    drain follow_gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc2    drain follow_gate sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Rfg at a width the kit's generator draws, its length set for the
+* 10.12 kohm of a 1 x 30 um strip at tt and 27 C
+XRfg    follow_gate vfollow vss sky130_fd_pr__res_high_po_1p41 l=42.75
 
 * ------------------------------------------------------------------------
 * Follower and sink
@@ -26,8 +30,25 @@ XMs     follow_source vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=200 nf=40
 * ------------------------------------------------------------------------
 * Output coupling
 * ------------------------------------------------------------------------
-* Cout 30 pF, 18 ohm into 100 ohm at 0.3 GHz
-XCout   follow_source rf_out sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+* Cout 30.6 pF, 17 ohm into 100 ohm at 0.3 GHz, bottom plates on the
+* follower source
+XCout1  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout2  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout3  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout4  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout5  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout6  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout7  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout8  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout9  rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout10 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout11 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout12 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout13 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout14 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout15 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout16 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCout17 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------
 * Bias bypass and estimated wire loads
@@ -39,4 +60,7 @@ XCvsink   vsink   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Cwire_source follow_source vss 30f
 Cwell_follow follow_source vss 0.1p
 Cwire_follow follow_gate   vss 15f
+* MIM bottom plates, 17 fF a unit, until extraction gives them
+Cplate_cc     follow_gate   vss 34f
+Cplate_cout   follow_source vss 289f
 .ends buffer

@@ -3,16 +3,37 @@
 * Shunt-feedback cascode LNA with range switch
 * ==========================================================================
 * The trim array sits outside this block between feedback_drain and
-* feedback_gate, so both feedback nodes are ports.
+* feedback_gate, so both feedback nodes are ports. Every MIM is the drawn
+* 30 x 30 um unit (1.8 pF), repeated, because LVS compares MIM sizes.
 
 .subckt lna in src drain feedback_drain feedback_gate low_gain vgate vcas vdd vss
 
 * ------------------------------------------------------------------------
 * Input coupling and gate bias
 * ------------------------------------------------------------------------
-* Cin 40 pF, 13 ohm at 0.3 GHz
-XCin1   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCin2   in    gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Cin 39.6 pF, 13 ohm at 0.3 GHz, bottom plates on the pin side
+XCin1   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin2   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin3   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin4   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin5   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin6   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin7   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin8   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin9   gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin10  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin11  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin12  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin13  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin14  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin15  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin16  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin17  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin18  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin19  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin20  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin21  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin22  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rgb 2 kohm, a 0.15 us mode with Cin and Cfg
 XRgb    gate  vgate  vss sky130_fd_pr__res_high_po w=1 l=5
 
@@ -53,10 +74,25 @@ XRL     vdd   drain  vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 * ------------------------------------------------------------------------
 * Feedback DC blocks and low-range resistor
 * ------------------------------------------------------------------------
-* Cfd 10 pF, because its bottom plate loads the drain pole
-XCfd    drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* Cfg 20 pF, 27 ohm beside Rf at 0.3 GHz
-XCfg    feedback_gate gate   sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* Cfd 10.8 pF, because its plates load the drain pole
+XCfd1   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfd2   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfd3   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfd4   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfd5   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfd6   drain feedback_drain sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cfg 19.8 pF, 27 ohm beside Rf at 0.3 GHz
+XCfg1   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg2   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg3   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg4   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg5   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg6   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg7   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg8   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg9   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg10  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfg11  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rlow about 400 ohm with its switch, in parallel with the array
 XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po w=2.85 l=2.25
 XMlow   low_mid low_gain feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
@@ -72,10 +108,12 @@ XCvgate vgate vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Estimated wire loads
 * ------------------------------------------------------------------------
 * Gate and drain run across the M1 and M2 rows and to the MIM block, about
-* 150 um of metal each. The bottom plate of Cfd (about 67 fF) lands on the
-* drain until extraction gives it.
-Cwire_gate   gate  vss 40f
-Cwire_drain  drain vss 40f
-Cplate_cfd   drain vss 67f
-Cwire_src    src   vss 30f
+* 150 um of metal each. Each MIM unit hangs about 17 fF on its bottom
+* plate. These leave once the core is extracted.
+Cwire_gate      gate            vss 40f
+Cwire_drain     drain           vss 40f
+Cwire_src       src             vss 30f
+Cplate_cin      in              vss 374f
+Cplate_cfd      feedback_drain  vss 102f
+Cplate_cfg      feedback_gate   vss 187f
 .ends lna

@@ -1,0 +1,390 @@
+# ==============================================================================
+# buffer.py
+# Layout of the source follower that drives the load
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import devices
+import shapes
+from shapes import rectangle
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+FOLLOWER = devices.Device("buffer_follower", "sky130_fd_pr__nfet_01v8",
+                          "w 5 l 0.15 nf 40 full_metal 1")
+SINK     = devices.Device("buffer_sink", "sky130_fd_pr__nfet_01v8",
+                          "w 5 l 0.5 nf 40 topc 0 botc 1 full_metal 1")
+GATE_RES = devices.Device("buffer_gate_resistor", "sky130_fd_pr__res_high_po_1p41", "l 42.75")
+MIM      = devices.Device("buffer_mim", "sky130_fd_pr__cap_mim_m3_1", "w 30 l 30")
+
+DEEP_NWELL = (64, 18)
+CAPM       = (89, 44)
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# The MIM units sit in a 7 x 3 grid with the signal pins on its west edge.
+# The transistors and the gate resistor form a column east of the grid.
+
+MIM_PLATE  = 30.4     # bottom plate, 0.2 um around the 30 um top plate
+MIM_PITCH  = 32.0
+BRIDGE     = 10.0     # width of the plate-to-plate links
+PIN_REACH  = 1.0      # how far the signal pin tabs stand west of the grid
+
+GRID = {
+    (0, 2): "cc", (0, 1): "cc", (0, 0): "cout",
+    (6, 2): "cout", (6, 1): "cvsink", (6, 0): "cvfollow",
+}
+for column in range(1, 6):
+    for row in range(3):
+        GRID[(column, row)] = "cout"
+
+SINK_ORIGIN     = (224.5, 59.0)
+FOLLOWER_ORIGIN = (230.5, 70.0)
+RESISTOR_ORIGIN = (260.5, 16.0)
+
+# Bands over the fingers, from the generated cell's origin. Sources take the
+# lower band and drains the upper one, and met3 splits between them. The gap
+# is 0.4 um because both met3 sides are wider than 3 um (met3.3d).
+SOURCE_BAND = (0.9, 3.05)
+DRAIN_BAND  = (3.45, 5.6)
+
+# Deep n-well ring around the follower
+WELL_MARGIN = 0.6     # from the follower's implant to the ring's hole
+RING_WIDTH  = 2.0
+DNWELL_IN   = 1.5     # deep n-well edge, outward from the ring's hole
+TAP_WIDTH   = 0.5
+
+ROUTE_Y     = 96.3    # follow_gate route from Cc to the follower and Rfg
+ROUTE_WIDTH = 1.0
+TOP_EDGE    = 97.5
+EAST_EDGE   = 264.0
+
+SINK_VSS_BOTTOM = 55.0
+
+VSINK_Y   = 59.3
+VSINK_PAD = (33.4, -0.4, 34.4, 0.625)  # from the sink's origin
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def add_rectangle(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cut_fill(cell, lower, upper, x0, y0, x1, y1):
+    """As many cuts between two conductors as fit in a box, with their pads inside it."""
+    _, size, space, lower_enclosure, upper_enclosure = shapes.CUTS[(lower, upper)]
+    side = max(lower_enclosure[0], upper_enclosure[0])
+    end = max(lower_enclosure[1], upper_enclosure[1])
+    margin_x, margin_y = (end, side) if x1 - x0 >= y1 - y0 else (side, end)
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
+    rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise devices.LayoutError(f"no {lower}-{upper} cut fits in {(x0, y0, x1, y1)}")
+    shapes.cut_array(cell, lower, upper, snap((x0 + x1) / 2), snap((y0 + y1) / 2), columns, rows)
+
+
+def stack_fill(cell, lower, upper, x0, y0, x1, y1):
+    """Cuts from conductor lower up to upper, each level filling the box."""
+    first, last = shapes.STACK.index(lower), shapes.STACK.index(upper)
+    for below, above in zip(shapes.STACK[first:last], shapes.STACK[first + 1:last + 1]):
+        cut_fill(cell, below, above, x0, y0, x1, y1)
+        rectangle(cell, above, x0, y0, x1, y1)
+    rectangle(cell, lower, x0, y0, x1, y1)
+
+
+def place(cell, device_cell, origin):
+    for polygon in device_cell.polygons:
+        cell.add(polygon.copy().translate(*origin))
+
+
+def boxes(device_cell, layer):
+    found = []
+    for polygon in device_cell.polygons:
+        if (polygon.layer, polygon.datatype) == shapes.LAYERS[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((snap(x0), snap(y0), snap(x1), snap(y1)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# MIM grid
+# ------------------------------------------------------------------------------
+
+def mim_unit(generated):
+    """The kit's unit with its side contact removed, so plates link in met3 and met4."""
+    (capm,) = [p for p in generated.polygons if (p.layer, p.datatype) == CAPM]
+    (cx0, cy0), (cx1, cy1) = capm.bounding_box()
+    unit = gdstk.Cell("buffer_mim_unit")
+    for polygon in generated.polygons:
+        key = (polygon.layer, polygon.datatype)
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        inside = x0 >= cx0 and y0 >= cy0 and x1 <= cx1 and y1 <= cy1
+        if key in (CAPM, shapes.LAYERS["via3"], shapes.LAYERS["met4"]) and inside:
+            unit.add(polygon.copy())
+    rectangle(unit, "met3", 0, 0, MIM_PLATE, MIM_PLATE)
+    return unit
+
+
+def top_plate(unit):
+    (plate,) = boxes(unit, "met4")
+    return plate
+
+
+def mim_grid(cell, unit):
+    plate_x0, plate_y0, plate_x1, plate_y1 = top_plate(unit)
+    for (column, row), kind in GRID.items():
+        x, y = column * MIM_PITCH, row * MIM_PITCH
+        place(cell, unit, (x, y))
+
+        # Links to the east and north neighbour of the same kind
+        middle = (MIM_PLATE - BRIDGE) / 2
+        if GRID.get((column + 1, row)) == kind:
+            rectangle(cell, "met3", x + MIM_PLATE - 0.5, y + middle, x + MIM_PITCH + 0.5, y + middle + BRIDGE)
+            rectangle(cell, "met4", x + plate_x1 - 0.5, y + middle,
+                      x + MIM_PITCH + plate_x0 + 0.5, y + middle + BRIDGE)
+        if GRID.get((column, row + 1)) == kind:
+            rectangle(cell, "met3", x + middle, y + MIM_PLATE - 0.5, x + middle + BRIDGE, y + MIM_PITCH + 0.5)
+            rectangle(cell, "met4", x + middle, y + plate_y1 - 0.5,
+                      x + middle + BRIDGE, y + MIM_PITCH + plate_y0 + 0.5)
+
+    # The two bypass units share vss on their bottom plates
+    x = 6 * MIM_PITCH + (MIM_PLATE - BRIDGE) / 2
+    rectangle(cell, "met3", x, MIM_PLATE - 0.5, x + BRIDGE, MIM_PITCH + 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows
+# ------------------------------------------------------------------------------
+
+def fingers(device_cell):
+    """Source and drain strip centres (x) of a generated multi-finger MOS."""
+    strips = [box for box in boxes(device_cell, "met1") if box[3] - box[1] > 4]
+    return sorted(snap((x0 + x1) / 2) for x0, _, x1, _ in strips)
+
+
+def gate_pads(device_cell):
+    return [box for box in boxes(device_cell, "met1") if box[3] - box[1] < 0.5]
+
+
+def ring_east(device_cell):
+    """Centre (x) of the east side of the generated guard ring."""
+    sides = [box for box in boxes(device_cell, "li") if box[3] - box[1] > 5 and box[2] - box[0] < 0.2]
+    return snap((max(sides)[0] + max(sides)[2]) / 2)
+
+
+def finger_row(cell, device_cell, origin):
+    """Place a MOS, strap sources to the lower band and drains to the upper one,
+    and tie its guard ring to the sources on the east side."""
+    ox, oy = origin
+    place(cell, device_cell, origin)
+    strips = fingers(device_cell)
+    ring_x = ring_east(device_cell)
+
+    for index, x in enumerate(strips):
+        low, high = SOURCE_BAND if index % 2 == 0 else DRAIN_BAND
+        cut_fill(cell, "met1", "met2", ox + x - 0.13, oy + low, ox + x + 0.13, oy + high)
+
+    # Body tie on the ring's east side
+    rectangle(cell, "li", ox + ring_x - 0.14, oy + SOURCE_BAND[0], ox + ring_x + 0.14, oy + SOURCE_BAND[1])
+    cut_fill(cell, "li", "met1", ox + ring_x - 0.15, oy + SOURCE_BAND[0], ox + ring_x + 0.15, oy + SOURCE_BAND[1])
+    cut_fill(cell, "met1", "met2", ox + ring_x - 0.15, oy + SOURCE_BAND[0], ox + ring_x + 0.15, oy + SOURCE_BAND[1])
+
+    # Bands on met2, cut up to met3 along their length
+    source = (ox + strips[0] - 0.2, oy + SOURCE_BAND[0], ox + ring_x + 0.2, oy + SOURCE_BAND[1])
+    drain = (ox + strips[1] - 0.2, oy + DRAIN_BAND[0], ox + strips[-2] + 0.2, oy + DRAIN_BAND[1])
+    for x0, y0, x1, y1 in (source, drain):
+        rectangle(cell, "met2", x0, y0, x1, y1)
+        cut_fill(cell, "met2", "met3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    return source, drain
+
+
+def gate_bar(cell, device_cell, origin, side, x_start, x_end):
+    """One met1 bar across the gate pads on one side ('bottom' or 'top')."""
+    ox, oy = origin
+    pads = [pad for pad in gate_pads(device_cell) if (pad[1] < 1) == (side == "bottom")]
+    y0, y1 = min(pad[1] for pad in pads), max(pad[3] for pad in pads)
+    rectangle(cell, "met1", ox + x_start, oy + y0, ox + x_end, oy + y1)
+    return pads
+
+
+def well_ring(cell, hole):
+    """N-well ring with an n+ tap, over the edge of a deep n-well."""
+    hx0, hy0, hx1, hy1 = hole
+    outer = (hx0 - RING_WIDTH, hy0 - RING_WIDTH, hx1 + RING_WIDTH, hy1 + RING_WIDTH)
+    frame(cell, shapes.LAYERS["nwell"], outer, RING_WIDTH)
+    add_rectangle(cell, DEEP_NWELL, hx0 - DNWELL_IN, hy0 - DNWELL_IN, hx1 + DNWELL_IN, hy1 + DNWELL_IN)
+
+    middle = RING_WIDTH / 2
+    tap = (hx0 - middle - TAP_WIDTH / 2, hy0 - middle - TAP_WIDTH / 2,
+           hx1 + middle + TAP_WIDTH / 2, hy1 + middle + TAP_WIDTH / 2)
+    frame(cell, shapes.LAYERS["tap"], tap, TAP_WIDTH)
+    frame(cell, shapes.LAYERS["nsdm"], grown_box(tap, 0.125), TAP_WIDTH + 0.25)
+    frame(cell, shapes.LAYERS["li"], grown_box(tap, -0.08), TAP_WIDTH - 0.16)
+
+    # Contacts all round, on the tap's centre line
+    tx0, ty0, tx1, ty1 = grown_box(tap, -TAP_WIDTH / 2)
+    for x0, y0, x1, y1 in ((tx0 + 0.5, ty0, tx1 - 0.5, ty0), (tx0 + 0.5, ty1, tx1 - 0.5, ty1),
+                           (tx0, ty0 + 0.5, tx0, ty1 - 0.5), (tx1, ty0 + 0.5, tx1, ty1 - 0.5)):
+        contact_line(cell, x0, y0, x1, y1)
+    return outer, tap
+
+
+def frame(cell, layer, box, width):
+    x0, y0, x1, y1 = box
+    add_rectangle(cell, layer, x0, y0, x1, y0 + width)
+    add_rectangle(cell, layer, x0, y1 - width, x1, y1)
+    add_rectangle(cell, layer, x0, y0 + width, x0 + width, y1 - width)
+    add_rectangle(cell, layer, x1 - width, y0 + width, x1, y1 - width)
+
+
+def grown_box(box, margin):
+    x0, y0, x1, y1 = box
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def contact_line(cell, x0, y0, x1, y1):
+    """A row of licons along a horizontal or vertical centre line."""
+    size, pitch = 0.17, 0.34
+    length = max(x1 - x0, y1 - y0)
+    count = int((length - size) // pitch) + 1
+    start = (length - (count - 1) * pitch) / 2
+    for index in range(count):
+        offset = start + index * pitch
+        cx, cy = (x0 + offset, y0) if y1 == y0 else (x0, y0 + offset)
+        add_rectangle(cell, shapes.LAYERS["licon"], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+# ------------------------------------------------------------------------------
+# Buffer cell
+# ------------------------------------------------------------------------------
+
+def buffer(folder="build/layout/buffer_devices"):
+    """The buffer cell and its pin table {name: (layer, (x, y))}."""
+    generated = devices.generate([FOLLOWER, SINK, GATE_RES, MIM], folder)
+    follower, sink = generated[FOLLOWER.name], generated[SINK.name]
+    resistor = generated[GATE_RES.name]
+    cell = gdstk.Cell("buffer")
+
+    unit = mim_unit(generated[MIM.name])
+    mim_grid(cell, unit)
+    plate_x0, plate_y0, plate_x1, plate_y1 = top_plate(unit)
+    grid_east = 6 * MIM_PITCH + MIM_PLATE
+
+    # Sink row
+    sx, sy = SINK_ORIGIN
+    sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN)
+    gate_bar(cell, sink, SINK_ORIGIN, "bottom", min(pad[0] for pad in gate_pads(sink)), VSINK_PAD[2])
+
+    # Follower row in its deep n-well
+    fx, fy = FOLLOWER_ORIGIN
+    follower_source, follower_drain = finger_row(cell, follower, FOLLOWER_ORIGIN)
+    join = (-0.3, 0.2)
+    bar_end = max(pad[2] for pad in gate_pads(follower))
+    bottom_pads = gate_bar(cell, follower, FOLLOWER_ORIGIN, "bottom", join[0], bar_end)
+    top_pads = gate_bar(cell, follower, FOLLOWER_ORIGIN, "top", join[0], bar_end)
+    gate_low = min(pad[1] for pad in bottom_pads)
+    gate_high = max(pad[3] for pad in top_pads)
+    rectangle(cell, "met1", fx + join[0], fy + gate_low, fx + join[1], fy + gate_high)
+
+    (implant_x0, implant_y0), (implant_x1, implant_y1) = follower.bounding_box()
+    hole = (fx + implant_x0 - WELL_MARGIN, fy + implant_y0 - WELL_MARGIN,
+            fx + implant_x1 + WELL_MARGIN, fy + implant_y1 + WELL_MARGIN)
+    _, ring_tap = well_ring(cell, hole)
+
+    # The ring's north side goes up to vdd
+    tap_y = ring_tap[3] - TAP_WIDTH / 2
+    tie = (follower_drain[0], tap_y - 0.25, follower_drain[2], tap_y + 0.25)
+    cut_fill(cell, "li", "met1", *tie)
+    stack_fill(cell, "met1", "met3", tie[0], tie[1] - 0.05, tie[2], tie[3] + 0.05)
+
+    # Follower gate lead on met2, west over the ring and north to the route
+    lead_x0, lead_x1 = fx + join[0] - 1.5, fx + join[1]
+    cut_fill(cell, "met1", "met2", fx + join[0], fy + gate_high - 1.2, fx + join[1], fy + gate_high)
+    rectangle(cell, "met2", lead_x0, fy + gate_high - 1.2, lead_x1, fy + gate_high)
+    rectangle(cell, "met2", lead_x0, fy + gate_high - 1.2, lead_x0 + ROUTE_WIDTH, ROUTE_Y + ROUTE_WIDTH / 2)
+
+    # follow_source on met3, from the follower's sources down to the sink's
+    # drains and west into the Cout plates
+    link_top = follower_source[3]
+    rectangle(cell, "met3", sx - 0.3, sink_drain[1], sink_source[2], link_top)
+    rectangle(cell, "met3", grid_east - 0.4, 2 * MIM_PITCH, sx, link_top)
+
+    # vdd on met3, over the follower's drains up to the north edge
+    rectangle(cell, "met3", follower_drain[0], follower_drain[1], follower_drain[2], TOP_EDGE)
+
+    # vss on met3, over the sink's sources and west into the bypass plates
+    rectangle(cell, "met3", grid_east - 0.4, SINK_VSS_BOTTOM, sink_source[2], sink_source[3])
+
+    # vsink from the sink's gate bar up to met4 and into Cvsink
+    pad = (sx + VSINK_PAD[0], sy + VSINK_PAD[1], sx + VSINK_PAD[2], sy + VSINK_PAD[3])
+    stack_fill(cell, "met1", "met4", *pad)
+    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, VSINK_Y - 1.0, EAST_EDGE, VSINK_Y + 1.0)
+
+    # Follower gate resistor, follow_gate at its north end and vfollow at its south end
+    rx, ry = RESISTOR_ORIGIN
+    place(cell, resistor, RESISTOR_ORIGIN)
+    south, north = sorted(boxes(resistor, "met1"), key=lambda box: box[1])
+    north = (rx + north[0], ry + north[1], rx + north[2], ry + north[3])
+    south = (rx + south[0], ry + south[1], rx + south[2], ry + south[3])
+    cut_fill(cell, "met1", "met2", *north)
+    rectangle(cell, "met2", north[0], north[1], north[2], ROUTE_Y + ROUTE_WIDTH / 2)
+    stack_fill(cell, "met1", "met4", *south)
+    vfollow_y = (south[1] + south[3]) / 2
+    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, south[1], EAST_EDGE, south[3])
+
+    # follow_gate route along the north edge, from the Cc plates to the follower and Rfg
+    route = (5.0, ROUTE_Y - ROUTE_WIDTH / 2, north[2], ROUTE_Y + ROUTE_WIDTH / 2)
+    rectangle(cell, "met2", *route)
+    cc_tab = (5.0, 2 * MIM_PITCH + MIM_PLATE - 0.5, 10.0, route[3])
+    rectangle(cell, "met3", *cc_tab)
+    cut_fill(cell, "met2", "met3", cc_tab[0], route[1], cc_tab[2], route[3])
+
+    # Signal pin tabs on the west edge
+    drain_tab = (-PIN_REACH, MIM_PITCH + plate_y1 - 6.0, plate_x0 + 1.0, 2 * MIM_PITCH + plate_y0 + 6.0)
+    rf_out_tab = (-PIN_REACH, 8.0, plate_x0 + 1.0, 22.0)
+    for box in (drain_tab, rf_out_tab):
+        rectangle(cell, "met4", *box)
+
+    # vss is taken at the south edge of the Cvfollow bottom plate, which the
+    # sink's sources reach through the bypass plates' met3
+    pins = {
+        "drain":   ("met4", (-PIN_REACH / 2, snap((drain_tab[1] + drain_tab[3]) / 2))),
+        "rf_out":  ("met4", (-PIN_REACH / 2, 15.0)),
+        "vfollow": ("met4", (EAST_EDGE - 0.5, snap(vfollow_y))),
+        "vsink":   ("met4", (EAST_EDGE - 0.5, VSINK_Y)),
+        "vdd":     ("met3", (snap((follower_drain[0] + follower_drain[2]) / 2), TOP_EDGE - 0.5)),
+        "vss":     ("met3", (6 * MIM_PITCH + MIM_PLATE / 2, 0.5)),
+    }
+    for name, (layer, (x, y)) in pins.items():
+        shapes.label(cell, layer, name, x, y)
+    return cell, pins
+
+
+if __name__ == "__main__":
+    cell, pins = buffer()
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    Path("build/layout").mkdir(parents=True, exist_ok=True)
+    library.write_gds("build/layout/buffer.gds")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"buffer {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    for name, (layer, (x, y)) in pins.items():
+        print(f"  {name:8s} {layer}  {x:8.3f} {y:8.3f}")

@@ -1,0 +1,154 @@
+# ==============================================================================
+# shapes.py
+# Rectangles, wires, vias and labels on SKY130 layers
+# ==============================================================================
+
+import gdstk
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "polyres": (66, 13),
+    "licon":   (66, 44),
+    "npc":     (95, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "rpm":     (86, 20),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+}
+
+LABEL_TYPES = {
+    "li":   (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+    "met5": (72, 5),
+}
+
+# Least width and area of each conductor
+WIDTH = {"poly": 0.15, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60}
+AREA  = {"li": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24, "met5": 4.0}
+
+# ------------------------------------------------------------------------------
+# Cuts between neighbouring conductors
+# ------------------------------------------------------------------------------
+# Each cut: layer, size, spacing, and the enclosure (side, end) by the conductor
+# below and above. The end enclosure is taken along the pad's long direction.
+
+CUTS = {
+    ("poly", "li"):   ("licon", 0.17, 0.17, (0.05, 0.08),   (0.0, 0.08)),
+    ("li", "met1"):   ("mcon",  0.17, 0.19, (0.0, 0.0),     (0.03, 0.06)),
+    ("met1", "met2"): ("via",   0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+    ("met2", "met3"): ("via2",  0.20, 0.20, (0.04, 0.085),  (0.065, 0.065)),
+    ("met3", "met4"): ("via3",  0.20, 0.20, (0.06, 0.09),   (0.065, 0.065)),
+    ("met4", "met5"): ("via4",  0.80, 0.80, (0.19, 0.19),   (0.31, 0.31)),
+}
+
+STACK = ["poly", "li", "met1", "met2", "met3", "met4", "met5"]
+
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    """Add an axis-aligned rectangle on a named layer and return it."""
+    number, datatype = LAYERS[layer]
+    shape = gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                            layer=number, datatype=datatype)
+    cell.add(shape)
+    return shape
+
+
+def grown(box, margin):
+    """Box (x0, y0, x1, y1) grown by margin on every side."""
+    x0, y0, x1, y1 = box
+    return x0 - margin, y0 - margin, x1 + margin, y1 + margin
+
+
+def shifted(box, dx=0.0, dy=0.0):
+    x0, y0, x1, y1 = box
+    return x0 + dx, y0 + dy, x1 + dx, y1 + dy
+
+
+def wire(cell, layer, points, width):
+    """Manhattan wire through points, each segment squared off by half its width."""
+    half = width / 2
+    shapes = []
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise ValueError(f"wire segment {(xa, ya)} to {(xb, yb)} is not Manhattan")
+        shapes.append(rectangle(cell, layer, min(xa, xb) - half, min(ya, yb) - half,
+                                max(xa, xb) + half, max(ya, yb) + half))
+    return shapes
+
+
+def label(cell, layer, text, x, y):
+    number, texttype = LABEL_TYPES[layer]
+    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
+
+
+# ------------------------------------------------------------------------------
+# Vias
+# ------------------------------------------------------------------------------
+
+def cut_array(cell, lower, upper, x, y, columns=1, rows=1):
+    """Cuts between two neighbouring conductors, centred on (x, y), with both pads."""
+    name, size, space, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
+    pitch = size + space
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    left, bottom = x - width / 2, y - height / 2
+    for column in range(columns):
+        for row in range(rows):
+            cx, cy = left + column * pitch, bottom + row * pitch
+            rectangle(cell, name, cx, cy, cx + size, cy + size)
+
+    # The end enclosure goes on the longer side of the array
+    along_x = width >= height
+    for layer, (side, end) in ((lower, lower_enclosure), (upper, upper_enclosure)):
+        grow_x, grow_y = (end, side) if along_x else (side, end)
+        x0, y0, x1, y1 = left - grow_x, bottom - grow_y, left + width + grow_x, bottom + height + grow_y
+        x0, y0, x1, y1 = _with_area(layer, x0, y0, x1, y1, along_x)
+        rectangle(cell, layer, x0, y0, x1, y1)
+
+
+def via(cell, lower, upper, x, y, columns=1, rows=1):
+    """Stack of cuts from conductor lower up to conductor upper at (x, y)."""
+    first, last = STACK.index(lower), STACK.index(upper)
+    if last <= first:
+        raise ValueError(f"{upper} is not above {lower}")
+    for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]):
+        cut_array(cell, below, above, x, y, columns, rows)
+
+
+def _with_area(layer, x0, y0, x1, y1, along_x):
+    # Small pads are stretched along their long side to the least area
+    least = AREA.get(layer, 0.0)
+    width, height = x1 - x0, y1 - y0
+    if width * height >= least:
+        return x0, y0, x1, y1
+    if along_x:
+        extra = (least / height - width) / 2
+        return _snap_out(x0 - extra), y0, _snap_out(x1 + extra, up=True), y1
+    extra = (least / width - height) / 2
+    return x0, _snap_out(y0 - extra), x1, _snap_out(y1 + extra, up=True)
+
+
+def _snap_out(value, grid=0.005, up=False):
+    steps = value / grid
+    steps = int(-(-steps // 1)) if up else int(steps // 1)
+    return round(steps * grid, 3)

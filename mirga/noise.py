@@ -1,0 +1,113 @@
+# ==============================================================================
+# noise.py
+# Noise budget of the high range at 1 GHz
+# ==============================================================================
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from mirga.sparam import print_figures, run_folder
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+SOURCE_OHMS = 50.0
+BUDGET_FILE = "noise_budget.txt"
+SUM_TOLERANCE = 0.02
+
+# Groups by instance path, first match wins
+GROUPS = (
+    ("m1",       r"^xdut\.xcore\.xlna\.xm1[ab]$"),
+    ("array",    r"^xdut\.xcore\.xtrim\."),
+    ("follower", r"^xdut\.xcore\.xbuffer\.xm[fs]$"),
+    ("load",     r"^xdut\.xcore\.xlna\.xrl"),
+    ("other",    r"."),
+)
+
+LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+MOS_TOTAL = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__[np]fet_\w+$")
+RESISTOR_PART = re.compile(r"^onoise_total_r\.(.+)\.r\w+$")
+
+
+class NoiseError(ValueError):
+    """A budget file that is missing, garbled or inconsistent."""
+
+
+def read_budget(path):
+    """{name: value} of every 'name = value' line of an integrated noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} does not exist")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or "=" not in line:
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise NoiseError(f"{path}:{number}: can't read '{line.strip()}'")
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: '{match.group(2)}' is not a number") from None
+    for name in ("inoise_total", "onoise_total"):
+        if name not in values:
+            raise NoiseError(f"{path} holds no {name}")
+    return values
+
+
+def device_noise(values):
+    """{instance: squared output noise}, counting each device once."""
+    devices = {}
+    for name, value in values.items():
+        if name.endswith("_thermal"):
+            continue
+        match = MOS_TOTAL.match(name) or RESISTOR_PART.match(name)
+        if match:
+            devices[match.group(1)] = devices.get(match.group(1), 0.0) + value ** 2
+    if not devices:
+        raise NoiseError("the budget names no device")
+    return devices
+
+
+def group_of(instance):
+    return next(group for group, pattern in GROUPS if re.search(pattern, instance))
+
+
+def budget(values, bandwidth_hz):
+    """Excess noise factor F - 1 and its share by group, in the same units."""
+    excess = values["inoise_total"] ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * bandwidth_hz)
+    output = values["onoise_total"] ** 2
+    devices = device_noise(values)
+
+    # The source is noiseless, so the devices must account for the whole output
+    counted = sum(devices.values())
+    if abs(counted / output - 1) > SUM_TOLERANCE:
+        raise NoiseError(f"the devices add up to {counted / output:.3f} of the output noise, not 1")
+
+    shares = {group: 0.0 for group, _ in GROUPS}
+    for instance, power in devices.items():
+        shares[group_of(instance)] += excess * power / output
+    return {"noise_excess_1ghz": excess} | {f"noise_{group}": share for group, share in shares.items()}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mirga.noise",
+                                     description="Reduce the 1 GHz noise budget in $SIGNOFF_DIR to figures.")
+    parser.add_argument("--bandwidth", type=float, default=1e6, help="width of the integrated band in Hz")
+    options = parser.parse_args(arguments)
+    try:
+        figures = budget(read_budget(run_folder() / BUDGET_FILE), options.bandwidth)
+    except (NoiseError, ValueError) as error:
+        print(f"mirga.noise: {error}", file=sys.stderr)
+        return 1
+    if not all(map(math.isfinite, figures.values())):
+        print(f"mirga.noise: a figure is not finite: {figures}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,3 +45,34 @@ Fix, in part: Cfg was cut from 30 pF to 20 pF, which also flattened the
 high-range gain. The range change now settles within 1 us at every corner
 of the run. Power-up still takes 1.33 us at ss and stays on the pending
 list, because halving Cin as well raised S11 by up to 4 dB.
+
+## 5. MIM bottom plates broke the low-range match
+
+Each 30 x 30 um MIM unit hangs about 17 fF on its bottom plate. Carried in
+the schematic for Cin (22 units), Cfg (11) and Cfd (6), about 0.66 pF in
+all, they turned the input capacitive at 2 GHz. With Lg at 1.2 nH, S11 of
+the low range reached -6.7 dB at ss, 85 C, 1.71 V (limit -8 dB) and the high
+range -9.2 dB, in a scratch S-parameter deck.
+
+Fix: Lg 2.1 nH and Ls 0.25 nH. The sparam bench then gave s11_low of
+-8.67 dB and flatness_high of 1.19 dB at worst over ss, tt and ff.
+
+## 6. Doubled M1 current left M2 in triode when hot
+
+A scratch cut with M1 twice as wide (9.6 mA) and RL of 106 ohm put the drain
+at 0.43 V at ss, 85 C, 1.71 V, with the M2 sources at 0.21 to 0.25 V, from
+an operating point with every bias from the replica. The PTAT current and
+the resistors' positive TC raise the RL drop by about 45 % from tt, 27 C.
+
+Fix, in the reviewed plan only: RL may take at most about 90 ohm at
+9.6 mA, so the drain keeps 0.55 V there. Not built.
+
+## 7. Doubled M1 current left the Rf trim too weak
+
+With M1 twice as wide and RL at 63 ohm, the gain moved only 2.8 dB over the
+sixteen codes, against a 3.5 dB spread between ss and ff, while S11 reached
+-2.2 dB at code 0. The gain follows RL || Rf, and with RL far below Rf it
+hardly depends on Rf.
+
+Fix, in the reviewed plan only: a drain shunt on the same trim bits (see
+doc/attempts/s11_trimmed.md). Not built.
