@@ -4,12 +4,11 @@
 # ==============================================================================
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
-from mirga.sparam import print_figures, run_folder
+from mirga.sparam import report, run_folder
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -102,11 +101,7 @@ def main(arguments=None):
     except (NoiseError, ValueError) as error:
         print(f"mirga.noise: {error}", file=sys.stderr)
         return 1
-    if not all(map(math.isfinite, figures.values())):
-        print(f"mirga.noise: a figure is not finite: {figures}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return report("mirga.noise", figures)
 
 
 if __name__ == "__main__":

@@ -161,6 +161,15 @@ def print_figures(figures):
         print(f"{name:<{width}} = {value:.6g}")
 
 
+def report(program, figures):
+    """Print the figures and return 0, or return 1 if one is not finite."""
+    if not all(np.isfinite(list(figures.values()))):
+        print(f"{program}: a figure is not finite: {figures}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirga.sparam",
                                      description="Reduce the wrdata files in $SIGNOFF_DIR to figures.")
@@ -172,11 +181,7 @@ def main(arguments=None):
     except (TouchstoneError, ValueError) as error:
         print(f"mirga.sparam {options.bench}: {error}", file=sys.stderr)
         return 1
-    if not all(np.isfinite(list(figures.values()))):
-        print(f"mirga.sparam {options.bench}: a figure is not finite: {figures}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return report(f"mirga.sparam {options.bench}", figures)
 
 
 if __name__ == "__main__":
