@@ -107,9 +107,8 @@ OPEN means that everything that failed is on the pending list.
 `.ci/run` checks for the tools, installs the Python packages, prints
 `signoff/pending` and calls `make test`. On a clean clone on the 8-core
 machine here, with an empty HOME, the last CI run took 1 minute 40 seconds,
-of which the signoff run took 94 seconds (an earlier one took 2 minutes 7
-seconds). The Python packages were already installed,
-so pip had nothing to fetch.
+of which `make test` took 98 seconds. The Python packages were already
+installed, so pip had nothing to fetch.
 
 ## 4 Files
 
