@@ -23,3 +23,17 @@ and lowering Rin), so Rin stays near 50 ohm over the codes. With the MIM
 plate estimates the 2 GHz match of that design falls to about -8 dB, which
 must be recovered in the input network before it is built. The change is
 reviewed in doc/design_review.rst, section 5, and the row stays pending.
+
+The scratch cut of attempt 3 (also nf_high.md attempt 3e and
+step_trimmed.md attempt 4) had these sizes, for the next build:
+
+| Part | Size |
+|---|---|
+| M1a, M1b | 280 and 840 um, 5 um fingers, L 0.15 um |
+| M2a, M2b | 280 and 420 um |
+| Replica | sections a and b one finger each on vcas, section c two fingers switched by the range, 17 mirror units (170 uA) |
+| RL | two res_high_po strips, w 5.73 um, l 2.5 um, in parallel (106 ohm, too much drop when hot, see D1) |
+| Rf array | base of four w 1 um, l 5 um strips, units w 1 um, l 20 um |
+| Drain shunt | fifteen units w 1 um, l 2.2 um, each with an 18 um switch, to a node held at vcm by a w 1 um, l 9.6 um strip and bypassed by twelve MIM units |
+| Rlow | w 2.85 um, l 0.5 um |
+| Lg, Ls | 2.2 nH and 0.3 nH |
