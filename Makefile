@@ -8,7 +8,7 @@ CONFIG   := signoff/mirga.toml
 BENCHES  := sparam noise stability trim tran
 PACKAGES := numpy scipy scikit-rf gdstk matplotlib pytest
 
-.PHONY: setup sim layout test pytest signoff clean
+.PHONY: setup sim layout crossing large-signal test pytest signoff clean
 
 # --------------------------------------------------------------------------
 # Setup
@@ -39,6 +39,38 @@ sim: setup
 	  tail -n +3 build/signoff/mirga.sim.$$bench/spec/table.md; \
 	done | sed '1i | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|' > build/sim/table.md
 	@cat build/sim/table.md
+
+# --------------------------------------------------------------------------
+# Crossed corners and large signals, outside CI
+# --------------------------------------------------------------------------
+# Each point is CORNER:VDD:TEMP. The first two are the CI corners at their
+# crossed ends, the last two put the passives against the transistors.
+CROSSING  := benches/crossing.toml
+CROSSINGS := ss:1.71:-40 ff:1.71:85 ss_low_rc:1.8:27 ff_high_rc:1.8:27
+LARGE     := ss:1.71:85 ff_high_rc:1.71:85 tt:1.8:27
+
+crossing: setup
+	@mkdir -p build/crossing
+	@for bench in sparam noise tran trim; do \
+	  for point in $(CROSSINGS); do \
+	    set -- $$(echo $$point | tr ':' ' '); \
+	    signoff sim $(CROSSING) $$bench --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	      > build/crossing/$$bench.$$1.$$2.$$3.log 2>&1; \
+	    if [ $$? -gt 1 ] || grep -q 'not measured' build/crossing/$$bench.$$1.$$2.$$3.log; then \
+	      cat build/crossing/$$bench.$$1.$$2.$$3.log; exit 1; \
+	    fi; \
+	    grep '^row ' build/crossing/$$bench.$$1.$$2.$$3.log; \
+	  done; \
+	done
+
+large-signal: setup
+	@mkdir -p build/crossing
+	@for point in $(LARGE); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  signoff sim $(CROSSING) large_signal --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 \
+	    > build/crossing/large_signal.$$1.$$2.$$3.log 2>&1 || { cat build/crossing/large_signal.$$1.$$2.$$3.log; exit 1; }; \
+	  grep '^large_signal ' build/crossing/large_signal.$$1.$$2.$$3.log; \
+	done
 
 # --------------------------------------------------------------------------
 # Drawn blocks, checked alone until the core is assembled

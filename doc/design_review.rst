@@ -66,9 +66,10 @@ and the run that covers it.
        res_high_po put the drain 0.15 V above the edge of M2.
      - serious
      - M1 near gm/Id 15 in the high range.
-     - Row function at ss in CI, met at 2.1 dB. The drain voltage there
-       was not recorded, and the -20 dBm tran runs at that corner and at
-       the ff, high R crossing are not yet run.
+     - Row function at ss in CI. The large-signal run (doc/crossing.md)
+       puts the least drain at 0.51 V with a -20 dBm tone at ss, 1.71 V,
+       85 C and at 0.57 V at the ff, high R crossing, with 0.27 V left on
+       the cascodes.
    * - R6
      - Low range, tt. With the input matched the shunt feedback gives only
        1 to 2 dB of IIP3, so M1 at gm/Id 12 to 15 misses 0 dBm.
@@ -83,9 +84,9 @@ and the run that covers it.
      - serious
      - Code 8 centred in dB. The trim bench prints S11 at the picked codes
        and the project row s11_trimmed holds it at -8 dB.
-     - Row s11_trimmed in CI. It misses at ff with low R (-6.63 dB at
-       code 3) and is listed in signoff/pending. The crossing run is not
-       yet made.
+     - Row s11_trimmed in CI. It misses at ff with low R (-6.25 dB at
+       code 3) and is listed in signoff/pending. The crossing run
+       (doc/crossing.md) also finds -7.76 dB at ss with low R and C.
    * - R8
      - The locked rows imply about 114 runs, and microsecond settling makes
        each tran run 5 to 10 minutes.
@@ -98,7 +99,8 @@ and the run that covers it.
      - minor
      - Each switch on the gate-side end of its unit. The usable swing is
        about 0.25 V peak.
-     - Large-signal tran at -20 dBm in the low range. Not yet run.
+     - Large-signal tran at -20 dBm in the low range (doc/crossing.md),
+       which kept M1a at 0.26 V or more of Vds and M2a at 0.52 V or more.
    * - R10
      - The noise budget left out the sink, so NF is about 2.8 dB at mid
        band and the 4 dB stretch row keeps about 10 % of margin.
@@ -137,9 +139,11 @@ what was run and the row or item that keeps it.
        gain, so the CI corners are the wider ones (ss with high R reads
        13.6 dB before trim and ff with low R 10.2 dB) and the crossings
        the milder ones.
-     - trim_cover_high and trim_cover_low at ss and ff in CI. The
-       crossing rows wait for the crossing run, which is listed in
-       signoff/pending.
+     - trim_cover_high and trim_cover_low at ss and ff in CI, and at the
+       four crossings in the crossing run (doc/crossing.md). Every cover
+       is positive there, but the low range spreads more at the crossings
+       than at the CI corners, and at ff with high R and C its target sits
+       0.08 dB inside code 15.
 
 4 Cases from the review of the first cut
 ========================================
@@ -200,9 +204,11 @@ and ff.
        The low-range IIP3 is -2.2 dBm at that point and the gain
        compresses by 1 dB at -15 dBm a tone.
      - serious
-     - None yet. The large-signal and two-tone runs are not built.
-     - The large-signal and two-tone runs, listed in signoff/pending, and
-       iip3_low once the model exists.
+     - None yet. The large-signal run is built (`make large-signal`) and
+       recorded in doc/crossing.md. The two-tone sweep is not built.
+     - The large-signal run, which reads 0.51 V of least drain and 0.26 V
+       of least M1a Vds at ss, 85 C, 1.71 V. The two-tone sweep, listed in
+       signoff/pending, and iip3_low once the model exists.
    * - V6
      - The noise bench's resistor check only echoed a line, so it could
        never fail.

@@ -70,8 +70,9 @@ samples are run at tt.
 
 The run ends SIGNOFF OPEN while every miss stands in `signoff/pending`,
 which also lists the parts not built yet: the model, the drawn core, the
-layout fault, the crossing run, the two-tone sweep, the large-signal runs
-and the datasheet. The noise bench also prints the noise budget at 1 GHz in
+layout fault, the two-tone sweep and the datasheet. The crossing run and
+the large-signal run are make targets outside CI, and their results are in
+doc/crossing.md. The noise bench also prints the noise budget at 1 GHz in
 units of F - 1. At ff, 85 C and 1.71 V it reads 2.49 in all: M1 1.38, the
 trim array 0.49, follower and sink 0.33, RL 0.12 and the rest 0.15. The
 planted fault gate_coil_unit_slip (tests/faults/) types Lg as 21 nH, and
@@ -96,6 +97,8 @@ it needs (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) with pip.
 |---|---|
 | `make sim` | runs every bench at the typical corner with `signoff sim` and prints their table (build/sim/table.md) |
 | `make layout` | draws the trim array and the buffer into build/layout/ (needs Magic) |
+| `make crossing` | runs the sparam, noise, tran and trim benches at the four crossed corners |
+| `make large-signal` | runs the tran bench with a -20 dBm tone where the headroom is least |
 | `make test` | runs the pytest tests of the measurement code and the whole `signoff run signoff/mirga.toml`, which is what CI runs |
 
 The project needs these tools from the machine: ngspice, the SKY130 PDK
