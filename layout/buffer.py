@@ -12,7 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices
 import shapes
-from shapes import rectangle
+from rows import finger_row, gate_bar, gate_pads, mim_grid, mim_unit, top_plate
+from shapes import boxes, cut_fill, place, rectangle, snap, stack_fill
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -26,7 +29,6 @@ GATE_RES = devices.Device("buffer_gate_resistor", "sky130_fd_pr__res_high_po_1p4
 MIM      = devices.Device("buffer_mim", "sky130_fd_pr__cap_mim_m3_1", "w 30 l 30")
 
 DEEP_NWELL = (64, 18)
-CAPM       = (89, 44)
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -39,13 +41,18 @@ MIM_PITCH  = 32.0
 BRIDGE     = 10.0     # width of the plate-to-plate links
 PIN_REACH  = 1.0      # how far the signal pin tabs stand west of the grid
 
+CC       = ("drain", "follow_gate")
+COUT     = ("rf_out", "follow_source")
+CVSINK   = ("vsink", "vss")
+CVFOLLOW = ("vfollow", "vss")
+
 GRID = {
-    (0, 2): "cc", (0, 1): "cc", (0, 0): "cout",
-    (6, 2): "cout", (6, 1): "cvsink", (6, 0): "cvfollow",
+    (0, 2): CC, (0, 1): CC, (0, 0): COUT,
+    (6, 2): COUT, (6, 1): CVSINK, (6, 0): CVFOLLOW,
 }
 for column in range(1, 6):
     for row in range(3):
-        GRID[(column, row)] = "cout"
+        GRID[(column, row)] = COUT
 
 SINK_ORIGIN     = (224.5, 59.0)
 FOLLOWER_ORIGIN = (230.5, 70.0)
@@ -75,154 +82,12 @@ VSINK_PAD = (33.4, -0.4, 34.4, 0.625)  # from the sink's origin
 
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Deep n-well ring
 # ------------------------------------------------------------------------------
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
-
 
 def add_rectangle(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer[0], datatype=layer[1]))
-
-
-def cut_fill(cell, lower, upper, x0, y0, x1, y1):
-    """As many cuts between two conductors as fit in a box, with their pads inside it."""
-    _, size, space, lower_enclosure, upper_enclosure = shapes.CUTS[(lower, upper)]
-    side = max(lower_enclosure[0], upper_enclosure[0])
-    end = max(lower_enclosure[1], upper_enclosure[1])
-    margin_x, margin_y = (end, side) if x1 - x0 >= y1 - y0 else (side, end)
-    pitch = size + space
-    columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
-    rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
-    if columns < 1 or rows < 1:
-        raise devices.LayoutError(f"no {lower}-{upper} cut fits in {(x0, y0, x1, y1)}")
-    shapes.cut_array(cell, lower, upper, snap((x0 + x1) / 2), snap((y0 + y1) / 2), columns, rows)
-
-
-def stack_fill(cell, lower, upper, x0, y0, x1, y1):
-    """Cuts from conductor lower up to upper, each level filling the box."""
-    first, last = shapes.STACK.index(lower), shapes.STACK.index(upper)
-    for below, above in zip(shapes.STACK[first:last], shapes.STACK[first + 1:last + 1]):
-        cut_fill(cell, below, above, x0, y0, x1, y1)
-        rectangle(cell, above, x0, y0, x1, y1)
-    rectangle(cell, lower, x0, y0, x1, y1)
-
-
-def place(cell, device_cell, origin):
-    for polygon in device_cell.polygons:
-        cell.add(polygon.copy().translate(*origin))
-
-
-def boxes(device_cell, layer):
-    found = []
-    for polygon in device_cell.polygons:
-        if (polygon.layer, polygon.datatype) == shapes.LAYERS[layer]:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((snap(x0), snap(y0), snap(x1), snap(y1)))
-    return found
-
-
-# ------------------------------------------------------------------------------
-# MIM grid
-# ------------------------------------------------------------------------------
-
-def mim_unit(generated):
-    """The kit's unit with its side contact removed, so plates link in met3 and met4."""
-    (capm,) = [p for p in generated.polygons if (p.layer, p.datatype) == CAPM]
-    (cx0, cy0), (cx1, cy1) = capm.bounding_box()
-    unit = gdstk.Cell("buffer_mim_unit")
-    for polygon in generated.polygons:
-        key = (polygon.layer, polygon.datatype)
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        inside = x0 >= cx0 and y0 >= cy0 and x1 <= cx1 and y1 <= cy1
-        if key in (CAPM, shapes.LAYERS["via3"], shapes.LAYERS["met4"]) and inside:
-            unit.add(polygon.copy())
-    rectangle(unit, "met3", 0, 0, MIM_PLATE, MIM_PLATE)
-    return unit
-
-
-def top_plate(unit):
-    (plate,) = boxes(unit, "met4")
-    return plate
-
-
-def mim_grid(cell, unit):
-    plate_x0, plate_y0, plate_x1, plate_y1 = top_plate(unit)
-    for (column, row), kind in GRID.items():
-        x, y = column * MIM_PITCH, row * MIM_PITCH
-        place(cell, unit, (x, y))
-
-        # Links to the east and north neighbour of the same kind
-        middle = (MIM_PLATE - BRIDGE) / 2
-        if GRID.get((column + 1, row)) == kind:
-            rectangle(cell, "met3", x + MIM_PLATE - 0.5, y + middle, x + MIM_PITCH + 0.5, y + middle + BRIDGE)
-            rectangle(cell, "met4", x + plate_x1 - 0.5, y + middle,
-                      x + MIM_PITCH + plate_x0 + 0.5, y + middle + BRIDGE)
-        if GRID.get((column, row + 1)) == kind:
-            rectangle(cell, "met3", x + middle, y + MIM_PLATE - 0.5, x + middle + BRIDGE, y + MIM_PITCH + 0.5)
-            rectangle(cell, "met4", x + middle, y + plate_y1 - 0.5,
-                      x + middle + BRIDGE, y + MIM_PITCH + plate_y0 + 0.5)
-
-    # The two bypass units share vss on their bottom plates
-    x = 6 * MIM_PITCH + (MIM_PLATE - BRIDGE) / 2
-    rectangle(cell, "met3", x, MIM_PLATE - 0.5, x + BRIDGE, MIM_PITCH + 0.5)
-
-
-# ------------------------------------------------------------------------------
-# Transistor rows
-# ------------------------------------------------------------------------------
-
-def fingers(device_cell):
-    """Source and drain strip centres (x) of a generated multi-finger MOS."""
-    strips = [box for box in boxes(device_cell, "met1") if box[3] - box[1] > 4]
-    return sorted(snap((x0 + x1) / 2) for x0, _, x1, _ in strips)
-
-
-def gate_pads(device_cell):
-    return [box for box in boxes(device_cell, "met1") if box[3] - box[1] < 0.5]
-
-
-def ring_east(device_cell):
-    """Centre (x) of the east side of the generated guard ring."""
-    sides = [box for box in boxes(device_cell, "li") if box[3] - box[1] > 5 and box[2] - box[0] < 0.2]
-    return snap((max(sides)[0] + max(sides)[2]) / 2)
-
-
-def finger_row(cell, device_cell, origin):
-    """Place a MOS, strap sources to the lower band and drains to the upper one,
-    and tie its guard ring to the sources on the east side."""
-    ox, oy = origin
-    place(cell, device_cell, origin)
-    strips = fingers(device_cell)
-    ring_x = ring_east(device_cell)
-
-    for index, x in enumerate(strips):
-        low, high = SOURCE_BAND if index % 2 == 0 else DRAIN_BAND
-        cut_fill(cell, "met1", "met2", ox + x - 0.13, oy + low, ox + x + 0.13, oy + high)
-
-    # Body tie on the ring's east side
-    rectangle(cell, "li", ox + ring_x - 0.14, oy + SOURCE_BAND[0], ox + ring_x + 0.14, oy + SOURCE_BAND[1])
-    cut_fill(cell, "li", "met1", ox + ring_x - 0.15, oy + SOURCE_BAND[0], ox + ring_x + 0.15, oy + SOURCE_BAND[1])
-    cut_fill(cell, "met1", "met2", ox + ring_x - 0.15, oy + SOURCE_BAND[0], ox + ring_x + 0.15, oy + SOURCE_BAND[1])
-
-    # Bands on met2, cut up to met3 along their length
-    source = (ox + strips[0] - 0.2, oy + SOURCE_BAND[0], ox + ring_x + 0.2, oy + SOURCE_BAND[1])
-    drain = (ox + strips[1] - 0.2, oy + DRAIN_BAND[0], ox + strips[-2] + 0.2, oy + DRAIN_BAND[1])
-    for x0, y0, x1, y1 in (source, drain):
-        rectangle(cell, "met2", x0, y0, x1, y1)
-        cut_fill(cell, "met2", "met3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-    return source, drain
-
-
-def gate_bar(cell, device_cell, origin, side, x_start, x_end):
-    """One met1 bar across the gate pads on one side ('bottom' or 'top')."""
-    ox, oy = origin
-    pads = [pad for pad in gate_pads(device_cell) if (pad[1] < 1) == (side == "bottom")]
-    y0, y1 = min(pad[1] for pad in pads), max(pad[3] for pad in pads)
-    rectangle(cell, "met1", ox + x_start, oy + y0, ox + x_end, oy + y1)
-    return pads
 
 
 def well_ring(cell, hole):
@@ -276,26 +141,26 @@ def contact_line(cell, x0, y0, x1, y1):
 # Buffer cell
 # ------------------------------------------------------------------------------
 
-def buffer(folder="build/layout/buffer_devices"):
+def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     """The buffer cell and its pin table {name: (layer, (x, y))}."""
     generated = devices.generate([FOLLOWER, SINK, GATE_RES, MIM], folder)
     follower, sink = generated[FOLLOWER.name], generated[SINK.name]
     resistor = generated[GATE_RES.name]
     cell = gdstk.Cell("buffer")
 
-    unit = mim_unit(generated[MIM.name])
-    mim_grid(cell, unit)
+    unit = mim_unit(generated[MIM.name], "buffer_mim_unit", MIM_PLATE)
+    mim_grid(cell, unit, GRID, MIM_PITCH, BRIDGE)
     plate_x0, plate_y0, plate_x1, plate_y1 = top_plate(unit)
     grid_east = 6 * MIM_PITCH + MIM_PLATE
 
     # Sink row
     sx, sy = SINK_ORIGIN
-    sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN)
+    sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN, SOURCE_BAND, DRAIN_BAND)
     gate_bar(cell, sink, SINK_ORIGIN, "bottom", min(pad[0] for pad in gate_pads(sink)), VSINK_PAD[2])
 
     # Follower row in its deep n-well
     fx, fy = FOLLOWER_ORIGIN
-    follower_source, follower_drain = finger_row(cell, follower, FOLLOWER_ORIGIN)
+    follower_source, follower_drain = finger_row(cell, follower, FOLLOWER_ORIGIN, SOURCE_BAND, DRAIN_BAND)
     join = (-0.3, 0.2)
     bar_end = max(pad[2] for pad in gate_pads(follower))
     bottom_pads = gate_bar(cell, follower, FOLLOWER_ORIGIN, "bottom", join[0], bar_end)
@@ -380,11 +245,5 @@ def buffer(folder="build/layout/buffer_devices"):
 
 if __name__ == "__main__":
     cell, pins = buffer()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    Path("build/layout").mkdir(parents=True, exist_ok=True)
-    library.write_gds("build/layout/buffer.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"buffer {x1 - x0:.2f} x {y1 - y0:.2f} um")
-    for name, (layer, (x, y)) in pins.items():
-        print(f"  {name:8s} {layer}  {x:8.3f} {y:8.3f}")
+    shapes.write_gds(cell, ROOT / "build" / "layout" / "buffer.gds")
+    shapes.describe(cell, pins)

@@ -152,3 +152,73 @@ def _snap_out(value, grid=0.005, up=False):
     steps = value / grid
     steps = int(-(-steps // 1)) if up else int(steps // 1)
     return round(steps * grid, 3)
+
+
+# ------------------------------------------------------------------------------
+# Filled boxes and placed cells
+# ------------------------------------------------------------------------------
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def cut_fill(cell, lower, upper, x0, y0, x1, y1):
+    """As many cuts between two conductors as fit in a box, with their pads inside it."""
+    _, size, space, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
+    side = max(lower_enclosure[0], upper_enclosure[0])
+    end = max(lower_enclosure[1], upper_enclosure[1])
+    margin_x, margin_y = (end, side) if x1 - x0 >= y1 - y0 else (side, end)
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
+    rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {lower}-{upper} cut fits in {(x0, y0, x1, y1)}")
+    cut_array(cell, lower, upper, snap((x0 + x1) / 2), snap((y0 + y1) / 2), columns, rows)
+
+
+def stack_fill(cell, lower, upper, x0, y0, x1, y1):
+    """Cuts from conductor lower up to upper, each level filling the box."""
+    first, last = STACK.index(lower), STACK.index(upper)
+    for below, above in zip(STACK[first:last], STACK[first + 1:last + 1]):
+        cut_fill(cell, below, above, x0, y0, x1, y1)
+        rectangle(cell, above, x0, y0, x1, y1)
+    rectangle(cell, lower, x0, y0, x1, y1)
+
+
+def place(cell, device_cell, origin):
+    """Copy the polygons of a flattened cell into another at an offset."""
+    for polygon in device_cell.polygons:
+        cell.add(polygon.copy().translate(*origin))
+
+
+def boxes(device_cell, layer):
+    """Bounding boxes of a cell's polygons on one named layer."""
+    found = []
+    for polygon in device_cell.polygons:
+        if (polygon.layer, polygon.datatype) == LAYERS[layer]:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((snap(x0), snap(y0), snap(x1), snap(y1)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+def write_gds(cell, path):
+    """Write cell with every cell below it, refusing two cells of one name."""
+    library = gdstk.Library()
+    library.add(cell, *cell.dependencies(True))
+    names = [member.name for member in library.cells]
+    if len(set(names)) != len(names):
+        raise ValueError(f"two cells share a name in {names}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
+def describe(cell, pins):
+    """Print the cell's size and its pin table."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}  {x1 - x0:.2f} x {y1 - y0:.2f} um, from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+    for name, (layer, (x, y)) in pins.items():
+        print(f"  {name:15s} {layer}  {x:8.3f} {y:8.3f}")

@@ -232,13 +232,5 @@ def column_center(kind):
 
 if __name__ == "__main__":
     cell, pins = trim_array()
-    library = gdstk.Library()
-    library.add(cell, *cell.dependencies(True))
-    output = ROOT / "build" / "layout" / "trim_array.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"trim_array  {x1 - x0:.2f} x {y1 - y0:.2f} um, from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
-    for name, (layer, (x, y)) in pins.items():
-        print(f"  {name:10s} {layer}  {x:7.3f} {y:7.3f}")
+    shapes.write_gds(cell, ROOT / "build" / "layout" / "trim_array.gds")
+    shapes.describe(cell, pins)

@@ -27,25 +27,29 @@ xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l
 * --------------------------------------------------------------------------
 * M1 and M2 replica
 * --------------------------------------------------------------------------
-* Sections a and b keep the 5 um fingers of the core, because narrower
-* fingers miss its current density by up to 60 % at the cold corners. They
-* are split 1:3 rather than the core's 3:11, since 14 fingers would draw
-* 560 uA. At 180 uA this gives 4.8 mA in M1 in the high range and 4.2 mA in
-* M1a alone in the low range, which centres code 8 at 12 dB and 3 dB.
+* Sections keep the 5 um fingers of the core, because narrower fingers miss
+* its current density by up to 60 % at the cold corners. In the high range
+* all four fingers carry the 180 uA, which gives 4.8 mA in M1 (112 fingers).
+* In the low range section c is turned off through its cascode, so a and b
+* carry it at twice the density and M1a alone draws about 3.3 mA. A ratio
+* of two, not four, keeps M1a near the high range's gm/Id, so both ranges
+* drift alike over temperature and the range step stays flat.
 * The resistor lifts vcas above vgate by about 0.3 V, which puts the M1
 * drain near 0.27 V. Note that vcas must carry no DC current. Its source
 * impedance is about 1.8 kohm, and whatever it supplies comes out of the
 * replica's current.
 
 xr_shift   vcas        vgate      vss              sky130_fd_pr__res_high_po   w=1     l=3.0                                                  $ 1.35 kohm
-xr2a       vgate       vcas       junction_a  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M2a / 24
-xr2b       vgate       cascode_b  junction_b  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=7.5   nf=1   ad=2.175  as=2.175  pd=15.58  ps=15.58  $ M2b / 29.3
-xr1a       junction_a  vgate      vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M1a / 24
-xr1b       junction_b  vgate      vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=15    nf=3   ad=4.35   as=4.35   pd=21.74  ps=21.74  $ M1b / 29.3
+xr2a       vgate       vcas       junction_a  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M2a / 32
+xr2b       vgate       vcas       junction_b  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
+xr2c       vgate       cascode_c  junction_c  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
+xr1a       junction_a  vgate      vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M1a / 32
+xr1b       junction_b  vgate      vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M1b / 80, on in both ranges
+xr1c       junction_c  vgate      vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=10    nf=2   ad=1.45   as=2.9    pd=10.58  ps=21.16  $ M1b / 40, high range only
 
-* Range switch of section b
-xcas_on    cascode_b   low_gain   vcas        vdd  sky130_fd_pr__pfet_01v8     l=0.15  w=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ passes vcas near 1.2 V
-xcas_off   cascode_b   low_gain   vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Range switch of section c
+xcas_on    cascode_c   low_gain   vcas        vdd  sky130_fd_pr__pfet_01v8     l=0.15  w=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ passes vcas near 1.2 V
+xcas_off   cascode_c   low_gain   vss         vss  sky130_fd_pr__nfet_01v8     l=0.15  w=1     nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * --------------------------------------------------------------------------
 * Follower gate level
@@ -89,6 +93,6 @@ cw_vcm      vcm        vss  10f
 cw_vfollow  vfollow    vss  10f
 cw_vsink    vsink      vss  10f
 cw_pbias    pbias      vss  15f
-cw_cascode  cascode_b  vss  5f
+cw_cascode  cascode_c  vss  5f
 
 .ends mirga_bias

@@ -51,16 +51,8 @@ XCout16 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCout17 rf_out follow_source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ------------------------------------------------------------------------
-* Bias bypass and estimated wire loads
+* Bias bypass
 * ------------------------------------------------------------------------
 XCvfollow vfollow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvsink   vsink   vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Follower source to Cout and the output pin, about 100 um, and the
-* p-well to deep n-well junction of Mf, which the model does not carry
-Cwire_source follow_source vss 30f
-Cwell_follow follow_source vss 0.1p
-Cwire_follow follow_gate   vss 15f
-* MIM bottom plates, 17 fF a unit, until extraction gives them
-Cplate_cc     follow_gate   vss 34f
-Cplate_cout   follow_source vss 289f
 .ends buffer

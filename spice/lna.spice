@@ -4,7 +4,8 @@
 * ==========================================================================
 * The trim array sits outside this block between feedback_drain and
 * feedback_gate, so both feedback nodes are ports. Every MIM is the drawn
-* 30 x 30 um unit (1.8 pF), repeated, because LVS compares MIM sizes.
+* 30 x 30 um unit (1.8 pF), repeated, because LVS compares MIM sizes. The
+* block is drawn, so its wire and plate loads come from extraction.
 
 .subckt lna in src drain feedback_drain feedback_gate low_gain vgate vcas vdd vss
 
@@ -35,27 +36,27 @@ XCin20  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin21  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin22  gate  in             sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Rgb 2 kohm, a 0.15 us mode with Cin and Cfg
-XRgb    gate  vgate  vss sky130_fd_pr__res_high_po w=1 l=5
+XRgb    gate  vgate  vss sky130_fd_pr__res_high_po_1p41 l=7.49
 
 * ------------------------------------------------------------------------
 * Input devices
 * ------------------------------------------------------------------------
-* M1a, about a fifth of M1, alone in the low range
-XM1a    mid_a gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
-+ ad=17.4  as=18.85 pd=126.96 ps=137.54
+* M1a, about 30 % of M1, alone in the low range
+XM1a    mid_a gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32
++ ad=23.2  as=24.65 pd=169.28 ps=179.86
 * M1b, turned off through its cascode in the low range
-XM1b    mid_b gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=440 nf=88
-+ ad=63.8  as=65.25 pd=465.52 ps=476.1
+XM1b    mid_b gate   src   vss sky130_fd_pr__nfet_01v8 l=0.15 w=400 nf=80
++ ad=58  as=59.45 pd=423.2 ps=433.78
 
 * ------------------------------------------------------------------------
 * Cascodes and M2b gate selector
 * ------------------------------------------------------------------------
 * M2b at half the width of M1b, because its drain junction sets the drain
 * pole. M2a keeps the width of M1a, as it carries all of the low-range current.
-XM2a    drain vcas   mid_a vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
-+ ad=17.4  as=18.85 pd=126.96 ps=137.54
-XM2b    drain gate_b mid_b vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
-+ ad=31.9  as=33.35 pd=232.76 ps=243.34
+XM2a    drain vcas   mid_a vss sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=32
++ ad=23.2  as=24.65 pd=169.28 ps=179.86
+XM2b    drain gate_b mid_b vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40
++ ad=29  as=30.45 pd=211.6 ps=222.18
 * Pass and pull-down, no DC load on vcas. The pass sees a gate drive of only
 * vcas (about 1 V) against a cold PMOS threshold near 1 V, so it is wide to
 * charge Csel within the power-up window.
@@ -69,7 +70,7 @@ XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Load
 * ------------------------------------------------------------------------
 * RL 150 ohm, 0.72 V drop at 4.8 mA
-XRL     vdd   drain  vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+XRL     vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=1.36
 
 * ------------------------------------------------------------------------
 * Feedback DC blocks and low-range resistor
@@ -93,8 +94,8 @@ XCfg8   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg9   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg10  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg11  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Rlow about 400 ohm with its switch, in parallel with the array
-XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po w=2.85 l=2.25
+* Rlow about 350 ohm with its switch, in parallel with the array
+XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po_2p85 l=1.9
 XMlow   low_mid low_gain feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
 + ad=7.25  as=8.7   pd=52.9   ps=63.48
 
@@ -104,16 +105,4 @@ XMlow   low_mid low_gain feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 n
 XCvcas  vcas  vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvgate vgate vss    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------
-* Gate and drain run across the M1 and M2 rows and to the MIM block, about
-* 150 um of metal each. Each MIM unit hangs about 17 fF on its bottom
-* plate. These leave once the core is extracted.
-Cwire_gate      gate            vss 40f
-Cwire_drain     drain           vss 40f
-Cwire_src       src             vss 30f
-Cplate_cin      in              vss 374f
-Cplate_cfd      feedback_drain  vss 102f
-Cplate_cfg      feedback_gate   vss 187f
 .ends lna

@@ -64,11 +64,4 @@ Xunit3h  drain_end gate_end trim3 vss trim_unit
 XRhold_drain  drain_end vcm vss sky130_fd_pr__res_high_po w={hold_width} l={hold_length}
 XRhold_gate   gate_end  vcm vss sky130_fd_pr__res_high_po w={hold_width} l={hold_length}
 
-* Estimated wire loads
-* Each end runs as a bus along the strip row (about 60 um) and then to its
-* DC block in the MIM field. Remove these once the array is extracted.
-Cbus_drain    drain_end vss 10f
-Croute_drain  drain_end vss 10f
-Cbus_gate     gate_end  vss 10f
-Croute_gate   gate_end  vss 10f
 .ends trim_array
