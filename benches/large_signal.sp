@@ -28,9 +28,11 @@ Rsource emf      rf_in  50
 Rload   rf_out   0 100
 Xdut    rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga
 
+* The M1 drains are probed by their names in the extracted core, where
+* xlna/mid_a becomes xlna_mid_a.
 .control
 set num_threads=1
-save rf_in rf_out xdut.xcore.drain xdut.xcore.xlna.mid_a xdut.xcore.xlna.mid_b xdut.src
+save rf_in rf_out xdut.xcore.drain xdut.xcore.xlna_mid_a xdut.xcore.xlna_mid_b xdut.src
 tran 20p 3.1u 0 20p uic
 
 * gain in each window
@@ -42,10 +44,10 @@ let gain_high_db = 20 * log10(out_high / in_high)
 let gain_low_db  = 20 * log10(out_low / in_low)
 
 * drain-source voltages over each window
-let m1a_vds = v(xdut.xcore.xlna.mid_a) - v(xdut.src)
-let m1b_vds = v(xdut.xcore.xlna.mid_b) - v(xdut.src)
-let m2a_vds = v(xdut.xcore.drain) - v(xdut.xcore.xlna.mid_a)
-let m2b_vds = v(xdut.xcore.drain) - v(xdut.xcore.xlna.mid_b)
+let m1a_vds = v(xdut.xcore.xlna_mid_a) - v(xdut.src)
+let m1b_vds = v(xdut.xcore.xlna_mid_b) - v(xdut.src)
+let m2a_vds = v(xdut.xcore.drain) - v(xdut.xcore.xlna_mid_a)
+let m2b_vds = v(xdut.xcore.drain) - v(xdut.xcore.xlna_mid_b)
 meas tran m1a_vds_high MIN m1a_vds from=1.42u to=1.48u
 meas tran m1b_vds_high MIN m1b_vds from=1.42u to=1.48u
 meas tran m2a_vds_high MIN m2a_vds from=1.42u to=1.48u

@@ -21,7 +21,7 @@ GROUPS = (
     ("m1",       r"^xdut\.xcore\.xlna\.xm1[ab]$"),
     ("array",    r"^xdut\.xcore\.xtrim\."),
     ("follower", r"^xdut\.xcore\.xbuffer\.xm[fs]$"),
-    ("load",     r"^xdut\.xcore\.xlna\.xrl"),
+    ("load",     r"^xdut\.xcore\.xlna\.xrl(\.|$)"),
     ("other",    r"."),
 )
 

@@ -21,8 +21,9 @@ BUDGET = {
     "onoise_total_r.xdut.xcore.xtrim.xunit3a.xrstrip.rbody": 0.6e-6,
     "onoise_total_r.xdut.xcore.xtrim.xunit3a.xrstrip.rbody_thermal": 0.6e-6,
     "onoise_total.m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8": 1.0e-6,
-    "onoise_total_r.xdut.xcore.xlna.xrl.rbody": 0.5e-6,
-    "onoise_total_r.xdut.xcore.xlna.xrgb.rbody": math.sqrt(0.31e-12),
+    "onoise_total_r.xdut.xcore.xlna.xrl.x0.rbody": 0.5e-6,
+    "onoise_total_r.xdut.xcore.xlna.xrgb.rbody": math.sqrt(0.21e-12),
+    "onoise_total_r.xdut.xcore.xlna.xrlow.x0.rbody": math.sqrt(0.10e-12),
 }
 
 
