@@ -25,6 +25,12 @@ GROUPS = (
     ("other",    r"."),
 )
 
+# Devices of an extracted core have flat names, so they are grouped by the
+# nets that they join in the core's netlist
+EXTRACTED = re.compile(r"^xdut\.xcore\.(x\d+)(\.x0)?$")
+NETLIST_FILE = "cells.spice"
+TRIM_BITS = {"trim0", "trim1", "trim2", "trim3"}
+
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 MOS_TOTAL = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__[np]fet_\w+$")
 RESISTOR_PART = re.compile(r"^onoise_total_r\.(.+)\.r\w+$")
@@ -70,11 +76,62 @@ def device_noise(values):
     return devices
 
 
-def group_of(instance):
+def core_devices(path):
+    """{device: (nets, model)} of the devices in the mirga_core subcircuit of a netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} does not exist")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "mirga_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+            if models:
+                devices[words[0].lower()] = (words[1:models[0]], words[models[0]])
+    return devices
+
+
+def extracted_group(nets, model):
+    """Group of one device of the extracted core, from its nets."""
+    if "fet_" in model:
+        drain, gate, source = nets[:3]
+        if gate == "xlna_gate" and "src" in (drain, source):
+            return "m1"
+        if gate in TRIM_BITS:
+            return "array"
+        if "xbuffer_follow_source" in (drain, source):
+            return "follower"
+    elif "res_high_po" in model:
+        ends = set(nets[:2])
+        if ends == {"vdd", "drain"}:
+            return "load"
+        if ends & {"feedback_drain", "feedback_gate"} and not any("low_mid" in net for net in ends):
+            return "array"
+    return "other"
+
+
+def group_of(instance, core=None):
+    match = EXTRACTED.match(instance)
+    if match:
+        if core is None or match.group(1) not in core:
+            raise NoiseError(f"{instance} is not a device of the extracted core's netlist")
+        return extracted_group(*core[match.group(1)])
     return next(group for group, pattern in GROUPS if re.search(pattern, instance))
 
 
-def budget(values, bandwidth_hz):
+def budget(values, bandwidth_hz, core=None):
     """Excess noise factor F - 1 and its share by group, in the same units."""
     excess = values["inoise_total"] ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * bandwidth_hz)
     output = values["onoise_total"] ** 2
@@ -87,7 +144,7 @@ def budget(values, bandwidth_hz):
 
     shares = {group: 0.0 for group, _ in GROUPS}
     for instance, power in devices.items():
-        shares[group_of(instance)] += excess * power / output
+        shares[group_of(instance, core)] += excess * power / output
     return {"noise_excess_1ghz": excess} | {f"noise_{group}": share for group, share in shares.items()}
 
 
@@ -97,7 +154,10 @@ def main(arguments=None):
     parser.add_argument("--bandwidth", type=float, default=1e6, help="width of the integrated band in Hz")
     options = parser.parse_args(arguments)
     try:
-        figures = budget(read_budget(run_folder() / BUDGET_FILE), options.bandwidth)
+        folder = run_folder()
+        netlist = folder / NETLIST_FILE
+        core = core_devices(netlist) if netlist.is_file() else None
+        figures = budget(read_budget(folder / BUDGET_FILE), options.bandwidth, core)
     except (NoiseError, ValueError) as error:
         print(f"mirga.noise: {error}", file=sys.stderr)
         return 1

@@ -70,3 +70,61 @@ def test_devices_that_miss_the_total_fail(tmp_path):
     del values["onoise_total.m.xdut.xcore.xbuffer.xmf.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(noise.NoiseError, match="add up"):
         noise.budget(noise.read_budget(write(tmp_path / "budget.txt", values)), 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Extracted core
+# ------------------------------------------------------------------------------
+
+NETLIST = """* cells
+.subckt mirga_bias iref vdd vss
+X9 vdd vdd vss sky130_fd_pr__res_high_po w=1 l=5
+.ends
+.subckt mirga_core in src drain vdd vss
+X0 xlna_mid_a xlna_gate src vss sky130_fd_pr__nfet_01v8 ad=0.825 pd=5.33
++ as=0.825 ps=5.33 w=5 l=0.15
+X1 feedback_drain feedback_gate vss sky130_fd_pr__res_high_po w=1 l=48.1
+X2 vdd xbuffer_follow_gate xbuffer_follow_source xbuffer_follow_source sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 vdd drain vss sky130_fd_pr__res_high_po_5p73 l=1.36
+X4 feedback_drain xlna_low_mid vss sky130_fd_pr__res_high_po_2p85 l=1.9
+X5 feedback_gate trim2 net_1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15
+X6 xlna_gate in sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+.ends
+"""
+
+EXTRACTED_BUDGET = {
+    "inoise_total": UNIT_INPUT,
+    "onoise_total": 2e-6,
+    "onoise_total.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8": math.sqrt(2.08e-12),
+    "onoise_total_r.xdut.xcore.x1.rbody": 0.5e-6,
+    "onoise_total.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8": math.sqrt(0.11e-12),
+    "onoise_total.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8": 1.0e-6,
+    "onoise_total_r.xdut.xcore.x3.x0.rbody": 0.5e-6,
+    "onoise_total_r.xdut.xcore.x4.x0.rbody": math.sqrt(0.31e-12),
+}
+
+
+def test_extracted_devices_grouped_by_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    core = noise.core_devices(netlist)
+    assert set(core) == {f"x{index}" for index in range(7)}
+    figures = noise.budget(noise.read_budget(write(tmp_path / "budget.txt", EXTRACTED_BUDGET)), 1e6, core)
+    assert figures["noise_m1"] == pytest.approx(0.52, rel=1e-6)
+    assert figures["noise_array"] == pytest.approx(0.09, rel=1e-6)
+    assert figures["noise_follower"] == pytest.approx(0.25, rel=1e-6)
+    assert figures["noise_load"] == pytest.approx(0.0625, rel=1e-6)
+    assert figures["noise_other"] == pytest.approx(0.0775, rel=1e-6)
+
+
+def test_extracted_device_without_netlist_fails(tmp_path):
+    with pytest.raises(noise.NoiseError, match="not a device"):
+        noise.budget(noise.read_budget(write(tmp_path / "budget.txt", EXTRACTED_BUDGET)), 1e6)
+
+
+def test_extracted_device_missing_from_netlist_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.replace("X2 vdd", "X12 vdd"))
+    core = noise.core_devices(netlist)
+    with pytest.raises(noise.NoiseError, match="x2 is not a device"):
+        noise.budget(noise.read_budget(write(tmp_path / "budget.txt", EXTRACTED_BUDGET)), 1e6, core)
