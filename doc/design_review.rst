@@ -67,8 +67,8 @@ and the run that covers it.
      - serious
      - M1 near gm/Id 15 in the high range.
      - Row function at ss in CI. The large-signal run (doc/crossing.md)
-       puts the least drain at 0.51 V with a -20 dBm tone at ss, 1.71 V,
-       85 C and at 0.57 V at the ff, high R crossing, with 0.27 V left on
+       puts the least drain at 0.54 V with a -20 dBm tone at ss, 1.71 V,
+       85 C and at 0.56 V at the ff, high R crossing, with 0.30 V left on
        the cascodes.
    * - R6
      - Low range, tt. With the input matched the shunt feedback gives only
@@ -85,8 +85,9 @@ and the run that covers it.
      - Code 8 centred in dB. The trim bench prints S11 at the picked codes
        and the project row s11_trimmed holds it at -8 dB.
      - Row s11_trimmed in CI. It misses at ff with low R (-6.25 dB at
-       code 3) and is listed in signoff/pending. The crossing run
-       (doc/crossing.md) also finds -7.76 dB at ss with low R and C.
+       code 3 on the first cut, -7.70 dB on the extracted core) and is
+       listed in signoff/pending. The crossing run (doc/crossing.md) meets
+       it at the other three crossings.
    * - R8
      - The locked rows imply about 114 runs, and microsecond settling makes
        each tran run 5 to 10 minutes.
@@ -100,7 +101,8 @@ and the run that covers it.
      - Each switch on the gate-side end of its unit. The usable swing is
        about 0.25 V peak.
      - Large-signal tran at -20 dBm in the low range (doc/crossing.md),
-       which kept M1a at 0.26 V or more of Vds and M2a at 0.52 V or more.
+       which kept M1a at 0.22 V or more of Vds and M2a at 0.75 V or more
+       on the extracted core.
    * - R10
      - The noise budget left out the sink, so NF is about 2.8 dB at mid
        band and the 4 dB stretch row keeps about 10 % of margin.
@@ -140,19 +142,20 @@ what was run and the row or item that keeps it.
        13.6 dB before trim and ff with low R 10.2 dB) and the crossings
        the milder ones.
      - trim_cover_high and trim_cover_low at ss and ff in CI, and at the
-       four crossings in the crossing run (doc/crossing.md). Every cover
-       is positive there, but the low range spreads more at the crossings
-       than at the CI corners, and at ff with high R and C its target sits
-       0.08 dB inside code 15.
+       four crossings in the crossing run (doc/crossing.md), where every
+       cover is 0.67 dB or more on the extracted core. A first crossing
+       run on the schematic found the low-range target 0.08 dB inside
+       code 15 at ff with high R and C, which the range bias of V3 moved
+       to 1.10 dB.
 
 4 Cases from the review of the first cut
 ========================================
 
 The first cut was simulated with its own decks at every corner, and eight
 cases were raised. The table gives each case, its severity, the fix or the
-reason for none, and the run that covers it. Figures after a fix are
-schematic figures with MIM plate estimates, from `signoff sim` at ss, tt
-and ff.
+reason for none, and the run that covers it. Figures after a fix come from
+the whole `signoff run signoff/mirga.toml` on the extracted core with the
+bias schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -170,45 +173,51 @@ and ff.
      - The noise bench prints its budget at 1 GHz as figures. More M1
        current is the one lever found (doc/attempts/nf_high.md). It needs
        the drain shunt trim of section 5, which is reviewed and not built.
-     - nf_high in CI, pending at 5.85 dB (ff, 85 C, 1.71 V) with three
+     - nf_high in CI, pending at 5.87 dB (ff, 85 C, 1.71 V) with three
        recorded attempts. The budget figures are printed at every point.
    * - V2
      - The trimmed high gain keeps 0.02 dB of margin (11.02 dB at ss,
        -40 C, 1.71 V), as the gain rises about 0.8 dB from -40 to 85 C and
        0.4 dB from 1.71 to 1.89 V.
      - serious
-     - None yet. The rise follows the resistors' TC at a PTAT current, and
-       the reviewed bias of section 5 cuts the temperature part at tt to
-       0.7 dB in scratch runs. M1's current also rises 3.6 % with the
-       supply, through the PMOS mirror and the short M1.
-     - gain_high_trimmed and its mismatch row in CI, met at 11.07 dB and
-       11.002 dB (ff, 85 C, 1.71 V, sample 1).
+     - None in the gain path. The rise follows the resistors' TC at a PTAT
+       current, and M1's current also rises 3.6 % with the supply, through
+       the PMOS mirror and the short M1. The range bias of V3 and the
+       retuned Ls moved the worst point up.
+     - gain_high_trimmed and its mismatch row in CI, met at 11.08 dB (ff,
+       85 C, 1.71 V) and 11.27 dB (tt, -40 C, 1.71 V, sample 4).
    * - V3
      - The range step drifts from 8.54 to 9.18 dB over temperature at tt
        and reaches 9.75 dB at ff, 85 C, 1.89 V.
      - serious
      - Runs of the low-range density of M1a found the cause
-       (doc/attempts/step_trimmed.md). A density ratio of 2 leaves
-       0.17 dB of drift. It is part of section 5 and not built.
-     - step_trimmed and its mismatch row in CI, pending at 9.53 and
-       9.78 dB.
+       (doc/attempts/step_trimmed.md). M1a now takes 160 of M1's 560 um,
+       and the replica turns off two of its four fingers in the low range,
+       so M1a runs at twice the density of the high range, not four times,
+       with Rlow at about 350 ohm. The low-range IIP3 this costs is in the
+       two-tone run of doc/crossing.md.
+     - step_trimmed and its mismatch row in CI, met at 8.75 to 9.45 dB and
+       8.78 to 9.17 dB.
    * - V4
      - S11 at the picked code misses, -6.63 dB at ff, 85 C, 1.71 V, code 3,
        the failing case of review R7.
      - serious
      - A drain shunt on the same trim bits holds Rin over the codes
        (doc/attempts/s11_trimmed.md). Reviewed in section 5, not built.
-     - s11_trimmed in CI, pending at -6.25 dB.
+     - s11_trimmed in CI, pending at -7.70 dB (ff, 85 C, 1.71 V, code 3).
    * - V5
      - In the low range the M1a drain sits at 0.20 V at ss, -40 C, 1.71 V.
        The low-range IIP3 is -2.2 dBm at that point and the gain
        compresses by 1 dB at -15 dBm a tone.
      - serious
-     - None yet. The large-signal run is built (`make large-signal`) and
-       recorded in doc/crossing.md. The two-tone sweep is not built.
-     - The large-signal run, which reads 0.51 V of least drain and 0.26 V
-       of least M1a Vds at ss, 85 C, 1.71 V. The two-tone sweep, listed in
-       signoff/pending, and iip3_low once the model exists.
+     - None in the circuit. The large-signal and two-tone runs are built
+       (`make large-signal`, `make two-tone`) and recorded in
+       doc/crossing.md. The range bias of V3 lowered M1a's density, which
+       cost about 1 dB of IIP3 at ss, -40 C.
+     - The large-signal run, which reads 0.54 V of least drain and 0.26 V
+       of least M1a Vds at ss, 85 C, 1.71 V on the extracted core, and the
+       two-tone run, which reads an IIP3 of -3.4 dBm at worst there. The
+       row iip3_low waits for the model.
    * - V6
      - The noise bench's resistor check only echoed a line, so it could
        never fail.
@@ -220,9 +229,11 @@ and ff.
      - The row function keeps 0.29 dB (2.71 dB at ff, 85 C, 1.71 V) before
        extraction.
      - serious
-     - Lg and Ls were retuned with the plates of V8, which moved the
-       worst point to 2.51 dB.
-     - function in CI, met at 2.51 dB. Extraction is not yet run.
+     - Lg and Ls were retuned with the plates of V8 and again on the
+       extracted core. The worst point stays at ff, 85 C, 1.71 V, where the
+       gain before trim is lowest.
+     - function in CI on the extracted core, met at 2.76 dB, which leaves
+       0.24 dB.
    * - V8
      - The bottom plates of Cin and Cfg (about 17 fF a 30 x 30 um unit)
        land on the gate, about 0.57 pF after extraction against 40 fF in
@@ -232,9 +243,13 @@ and ff.
        as an estimated load: Cin's on the pin side, Cfg's and Cfd's on the
        array side, Cc's on the follower gate and Cout's on the follower
        source. With them S11 of the low range fell to -6.7 dB, so Lg went
-       to 2.1 nH and Ls to 0.25 nH (doc/failures.md, note 5).
-     - sparam rows in CI at every corner: s11_high -11.77 dB, s11_low
-       -8.67 dB and flatness_high 1.19 dB at worst.
+       to 2.1 nH and Ls to 0.25 nH (doc/failures.md, note 5). The core is
+       now drawn, the estimates are gone, and extraction moved s11_low to
+       -7.80 dB, so Lg went to 2.5 nH and Ls to 0.35 nH with the range
+       bias of V3 (doc/failures.md, note 8).
+     - sparam rows in CI on the extracted core at every corner: s11_high
+       -11.82 dB, s11_low -8.96 dB and flatness_high 1.22 dB at worst, and
+       the same s11_high in signoff/core.toml.
 
 5 Review of the drain shunt trim
 ================================

@@ -14,7 +14,10 @@ Noise Amplifier with Enhanced Input Matching Performance and Flat Gain for
 Cognitive Radio Application* (section 3.3.2). The feedback resistor is a
 binary res_high_po trim array between two MIM DC blocks. The range switch
 adds a low-gain resistor in parallel, turns off M1b through its cascode and
-switches the bias mirror ratio. A source follower drives the load.
+halves the width of the bias replica, so that M1a runs at twice the
+density. A source follower drives the load. The core (LNA, trim array and
+buffer) is drawn by a gdstk script and signed off from its extraction, and
+the bias block and the coils stay schematics.
 
 ## 1 Block diagram
 
@@ -34,75 +37,93 @@ iref - mirga_bias - vgate, vcas, vcm, vfollow, vsink
 ## 2 Results
 
 The table below gives each row of the specification and the project's own
-rows, as the whole `signoff run signoff/mirga.toml` reported them on the
-schematic, with junction areas, estimated wire loads and an estimated
-bottom plate of 17 fF for every 30 x 30 um MIM unit. No layout is
-extracted yet, and no figure comes from a model. Worst is over every
-corner, supply and temperature point that the row names, and mismatch
-samples are run at tt.
+rows, as the whole `signoff run signoff/mirga.toml` reported them with the
+core extracted by Magic (capacitance only) and the bias block as a
+schematic with estimated wire loads. signoff's own tables label these rows
+"on the schematic", because the bias is one. Each run's cells.spice names
+the core netlist "extracted by Magic", which was read for the sparam,
+noise, tran and trim runs. No figure comes from a model. Worst is over
+every corner, supply and temperature point that the row names, and the
+mismatch samples run at tt.
 
 | Row | Limit | Worst | Where | Spread over the points | Status |
 |---|---|---|---|---|---|
-| gain_high_trimmed | 11 to 13 dB | 11.06 dB | ss, -40 C, 1.71 V | 11.06 to 12.60 dB | met |
-| gain_high_trimmed_mismatch | 11 to 13 dB | 11.24 dB | tt, -40 C, 1.71 V, sample 1 | 11.24 to 12.59 dB | met |
-| step_trimmed | 8.5 to 9.5 dB | 9.53 dB | ff, 85 C, 1.89 V | 8.73 to 9.53 dB | pending |
-| step_trimmed_mismatch | 8.5 to 9.5 dB | 8.32 dB | tt, -40 C, 1.89 V, sample 5 | 8.32 to 9.24 dB | pending |
-| trim_cover_high | at least 0 dB | 0.66 dB | ss, 27 C, 1.8 V | 0.66 to 1.99 dB | met |
-| trim_cover_low | at least 0 dB | 0.28 dB | ss, 27 C, 1.8 V | 0.28 to 1.94 dB | met |
-| gain_high_pretrim (reported) | none | | | 9.50 to 13.87 dB | reported |
-| flatness_high | at most 1.5 dB | 1.19 dB | ff, 85 C, 1.71 V | 0.42 to 1.19 dB | met |
-| s11_high | at most -8 dB | -11.74 dB | ss, -40 C, 1.71 V | -14.79 to -11.74 dB | met |
-| s11_low | at most -8 dB | -8.66 dB | ss, 85 C, 1.71 V | -9.97 to -8.66 dB | met |
-| s11_high_stretch | at most -10 dB | -11.74 dB | ss, -40 C, 1.71 V | | met |
-| s11_low_stretch | at most -10 dB | -8.66 dB | ss, 85 C, 1.71 V | | missed (stretch) |
-| nf_high | at most 5 dB | 5.85 dB | ff, 85 C, 1.71 V | 3.81 to 5.85 dB | pending |
-| nf_high_stretch | at most 4 dB | 5.85 dB | ff, 85 C, 1.71 V | | missed (stretch) |
-| stability_k | at least 1 | 6.81 | ss, 85 C, 1.89 V | 6.81 to 12.43 | met |
-| function_typical | at most 1 dB | 0.60 dB | tt | | met |
-| function | at most 3 dB | 2.51 dB | ff, 85 C, 1.71 V | 0.51 to 2.51 dB | met |
+| gain_high_trimmed | 11 to 13 dB | 11.08 dB | ff, 85 C, 1.71 V | 11.08 to 12.60 dB | met |
+| gain_high_trimmed_mismatch | 11 to 13 dB | 11.27 dB | tt, -40 C, 1.71 V, sample 4 | 11.27 to 12.58 dB | met |
+| step_trimmed | 8.5 to 9.5 dB | 9.45 dB | ff, -40 C, 1.89 V | 8.75 to 9.45 dB | met |
+| step_trimmed_mismatch | 8.5 to 9.5 dB | 8.78 dB | tt, 85 C, 1.71 V, sample 8 | 8.78 to 9.17 dB | met |
+| trim_cover_high | at least 0 dB | 1.15 dB | ff, 27 C, 1.8 V | 1.15 to 2.48 dB | met |
+| trim_cover_low | at least 0 dB | 0.67 dB | ss, 27 C, 1.8 V | 0.67 to 1.83 dB | met |
+| gain_high_pretrim (reported) | none | | | 9.25 to 13.21 dB | reported |
+| flatness_high | at most 1.5 dB | 1.22 dB | ff, 85 C, 1.71 V | 0.58 to 1.22 dB | met |
+| s11_high | at most -8 dB | -11.82 dB | ss, -40 C, 1.71 V | -15.46 to -11.82 dB | met |
+| s11_low | at most -8 dB | -8.96 dB | ss, -40 C, 1.71 V | -10.50 to -8.96 dB | met |
+| s11_high_stretch | at most -10 dB | -11.82 dB | ss, -40 C, 1.71 V | | met |
+| s11_low_stretch | at most -10 dB | -8.96 dB | ss, -40 C, 1.71 V | | missed (stretch) |
+| nf_high | at most 5 dB | 5.87 dB | ff, 85 C, 1.71 V | 3.91 to 5.87 dB | pending |
+| nf_high_stretch | at most 4 dB | 5.87 dB | ff, 85 C, 1.71 V | | missed (stretch) |
+| stability_k | at least 1 | 6.28 | ss, 85 C, 1.89 V | 6.28 to 11.82 | met |
+| function_typical | at most 1 dB | 0.35 dB | tt | | met |
+| function | at most 3 dB | 2.76 dB | ff, 85 C, 1.71 V | 0.32 to 2.76 dB | met |
 | power_high | at most 38 mW | 20.4 mW | tt | | met |
 | iip3_low | at least -5 dBm | | | | pending, no model yet |
 | model_agreement | at most 0.3 dB | | | | pending, no model yet |
-| s11_trimmed (project) | at most -8 dB | -6.25 dB | ff, 85 C, 1.71 V | -10.01 to -6.25 dB | pending |
+| s11_trimmed (project) | at most -8 dB | -7.70 dB | ff, 85 C, 1.71 V | -10.50 to -7.70 dB | pending |
 | resistor_noise (project) | 0.9 to 1.1 | 1.000 | tt | | met |
-| settle_power_up (project) | at most 1 us | 1.33 us | ss, -40 C, 1.71 V | 0.87 to 1.33 us | pending |
-| settle_range (project) | at most 1 us | 0.98 us | ss, 85 C, 1.71 V | 0.57 to 0.98 us | met |
+| settle_power_up (project) | at most 1 us | 1.35 us | ss, -40 C, 1.71 V | 0.90 to 1.35 us | pending |
+| settle_range (project) | at most 1 us | 0.88 us | ss, 85 C, 1.89 V | 0.47 to 0.88 us | met |
 
 The run ends SIGNOFF OPEN while every miss stands in `signoff/pending`,
-which also lists the parts not built yet: the model, the drawn core, the
-layout fault, the two-tone sweep and the datasheet. The crossing run and
-the large-signal run are make targets outside CI, and their results are in
-doc/crossing.md. The noise bench also prints the noise budget at 1 GHz in
-units of F - 1. At ff, 85 C and 1.71 V it reads 2.49 in all: M1 1.38, the
-trim array 0.49, follower and sink 0.33, RL 0.12 and the rest 0.15. The
-planted fault gate_coil_unit_slip (tests/faults/) types Lg as 21 nH, and
-the run requires it to fail s11_high.
+which also lists the parts not built yet: the model, the fault that must
+move a figure of the model, and the datasheet. The noise bench also prints
+the noise budget at 1 GHz in units of F - 1. At ff, 85 C and 1.71 V it
+reads 2.45 in all: M1 1.32, the trim array 0.49, follower and sink 0.34,
+RL 0.12 and the rest 0.17. The planted
+fault gate_coil_unit_slip (tests/faults/) types Lg as 25 nH, and the run
+requires it to fail s11_high.
 
-The trim array and the buffer are drawn (`make layout`). Each passed
-signoff's drc, lvs and pex alone, in a scratch configuration of kind analog
-that is not part of CI. The LNA, the core assembly and its extraction are
-not done.
+The drawn core has its own configuration, signoff/core.toml, which ends
+SIGNOFF PASS. It requires zero DRC errors in KLayout and Magic, an LVS
+match in netgen (113 devices and 15 ports), and the locked row s11_high on
+the extracted core, which reads -11.82 dB at worst. Its planted fault
+trim_unit_wrong_bit draws one unit of bit 1 on the bit 2 line, and LVS
+must catch it.
 
-A change that closes nf_high, step_trimmed and s11_trimmed in scratch runs
-(twice the M1 current and a drain shunt on the trim bits) is described in
-doc/attempts/ and reviewed in doc/design_review.rst, section 5. It is not
-built, because the review found six cases that it must answer first.
+A change that closes nf_high and s11_trimmed in scratch runs (twice the M1
+current and a drain shunt on the trim bits) is described in doc/attempts/
+and reviewed in doc/design_review.rst, section 5. It is not built, because
+the review found six cases that it must answer first. The crossing,
+large-signal and two-tone runs are make targets outside CI, and their
+results are in doc/crossing.md. The two-tone run gives a low-range IIP3 of
+-3.4 dBm at worst (ss, -40 C, 1.71 V) on the transistors, against the
+-5 dBm that the specification judges from the model.
 
-## 3 Use
+## 3 Layout
+
+The core is 557 x 316 um. The LNA takes the west side with its 42 MIM
+units, the trim array sits in the channel level with the LNA's feedback
+pins, and the buffer with its 21 MIM units takes the east side. The plot
+below was drawn by `make plots` from the GDS that `make layout` writes.
+
+![mirga_core layout](doc/layout.png)
+
+## 4 Use
 
 Two commands serve a fresh clone. Each installs the Python packages that
 it needs (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) with pip.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench at the typical corner with `signoff sim` and prints their table (build/sim/table.md) |
-| `make layout` | draws the trim array and the buffer into build/layout/ (needs Magic) |
+| `make sim` | draws the core and runs every bench at the typical corner with `signoff sim`, printing their table (build/sim/table.md) |
+| `make layout` | draws the core into build/layout/mirga_core.gds (Magic draws the kit's devices) |
+| `make plots` | redraws doc/layout.png from that GDS |
 | `make crossing` | runs the sparam, noise, tran and trim benches at the four crossed corners |
 | `make large-signal` | runs the tran bench with a -20 dBm tone where the headroom is least |
-| `make test` | runs the pytest tests of the measurement code and the whole `signoff run signoff/mirga.toml`, which is what CI runs |
+| `make two-tone` | runs the low-range two-tone bench over input power at tt and at -25 dBm at the row ends |
+| `make test` | runs the pytest tests, draws the core, and runs the whole `signoff run` of signoff/core.toml and signoff/mirga.toml, which is what CI runs |
 
-The project needs these tools from the machine: ngspice, the SKY130 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command that runs the
+The project needs these tools from the machine: ngspice, Magic, the SKY130
+PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that runs the
 benches at every corner and holds each figure to the specification. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -113,7 +134,7 @@ machine here, with an empty HOME, the last CI run took 1 minute 40 seconds,
 of which `make test` took 98 seconds. The Python packages were already
 installed, so pip had nothing to fetch.
 
-## 4 Files
+## 5 Files
 
 The table below lists where each part lives.
 
@@ -122,13 +143,13 @@ The table below lists where each part lives.
 | spice/lna.spice | cascode LNA with feedback DC blocks, Rlow and the range switch |
 | spice/trim_array.spice | 4-bit binary res_high_po array with its switches and hold resistors |
 | spice/buffer.spice | source follower, sink and MIM coupling |
-| spice/core.spice | mirga_core, the cell to be drawn |
-| spice/bias.spice | mirga_bias, the cascode mirror and bias levels |
+| spice/core.spice | mirga_core, the drawn cell |
+| spice/bias.spice | mirga_bias, the cascode mirror and bias levels, with estimated wire loads |
 | spice/coils.spice | Lg and Ls as lumped coils with a Q of 8 |
 | spice/mirga.spice | the top cell, which the decks include |
-| benches/ | sparam, noise, stability and tran decks, and the fixture of the AC decks |
-| mirga/ | S-parameter reduction, noise budget, Touchstone I/O and the production trim |
-| layout/ | gdstk drawing of the trim array and the buffer, each checked alone, and the kit's device cells through Magic |
+| layout/ | gdstk drawing of the core: lna.py, trim_array.py, buffer.py, their assembly core.py, shared shapes and rows, and the kit's devices through Magic |
+| benches/ | sparam, noise, stability and tran decks, the core's own sparam deck, the large-signal and two-tone decks, and crossing.toml for the runs outside CI |
+| mirga/ | S-parameter reduction, noise budget, two-tone intercept, Touchstone I/O and the production trim |
 | tests/ | pytest tests of the measurement code, their cases, and the planted faults |
-| signoff/ | mirga.toml, the locked limits and the pending list |
-| doc/ | design review record, design failures and attempts |
+| signoff/ | mirga.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
+| doc/ | design review record, design failures, attempts, crossing and large-signal results, and the layout plot |

@@ -76,3 +76,18 @@ hardly depends on Rf.
 
 Fix, in the reviewed plan only: a drain shunt on the same trim bits (see
 doc/attempts/s11_trimmed.md). Not built.
+
+## 8. Extraction moved the low-range match past its limit
+
+The first extracted core (every row of `signoff run signoff/mirga.toml` on
+Magic's capacitance extraction) read s11_low of -7.80 dB at ss, 85 C,
+1.71 V, against -8.66 dB on the schematic with estimated loads, and
+settle_range of 1.02 us. Extraction put 81 fF on the gate against a 40 fF
+estimate, about 80 fF between the plates of every MIM unit, and 124 to
+164 fF on the two feedback nodes.
+
+Fix: the range bias of doc/attempts/step_trimmed.md, attempt 5 (M1a 160 um
+at twice the density in the low range, which raises the low-range Rin), and
+Lg 2.5 nH with Ls 0.35 nH. In the whole signoff run on the extracted core
+s11_low then read -8.96 dB, flatness_high 1.22 dB and settle_range
+0.88 us at worst.

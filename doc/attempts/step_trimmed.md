@@ -15,6 +15,13 @@ trim of nf_high.md attempt 3e, which are not built.
 | 2b | equal, M1a three sevenths of M1 | 7.57 dB | 7.25 dB | -0.32 dB |
 | 3 | 1.5 times | 7.04 dB | 6.71 dB | -0.33 dB |
 | 4 | 2 times, M1a a quarter of M1, Rlow 200 ohm | 8.89 dB | 8.72 dB | -0.17 dB |
+| 5 (built) | 2 times, M1a 160 um of 560 um, Rlow 350 ohm, first-cut M1 current | 8.97 dB (trimmed) | 9.18 dB (trimmed) | within 0.21 dB |
+
+Attempt 5 is attempt 4's bias on the landed core: the M1 current and
+width stay, M1a takes 160 of the 560 um, and the replica turns off two of
+its four fingers in the low range. Its figures are trimmed steps at tt, -40
+to 85 C and 1.71 to 1.89 V, from `signoff sim signoff/mirga.toml trim` on
+the extracted core, and the rows now pass (see the README).
 
 The cause is in the two ranges' bias points. The high-range gain rises with
 temperature because the PTAT current holds gm of a moderately inverted M1
@@ -22,7 +29,7 @@ nearly constant while RL and Rf rise by 514 ppm/K. A densely biased M1a
 loses gm as the mobility falls, which cancels the resistors' rise, so the
 low range stays flat and the step grows by 0.6 dB. With equal densities the
 low range, whose loop gain is smaller, rises faster than the high range and
-the step shrinks. A density ratio of 2 (attempt 4) leaves 0.17 dB over
-temperature, in a bias that turns off one section of four in the replica.
-It is part of the reviewed change and not yet built, so both rows stay
-pending with the landed figures.
+the step shrinks. A density ratio of 2 leaves 0.2 dB or less over
+temperature, with a replica that turns off two of its four fingers in the
+low range. The two-tone run of doc/crossing.md shows what it costs in the
+low-range IIP3.

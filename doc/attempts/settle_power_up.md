@@ -1,0 +1,25 @@
+# settle_power_up attempts
+
+The project row settle_power_up holds the time from the start of the
+0.2 us supply ramp until the LNA drain stays within 5 mV of its final value
+at or below 1 us. It misses at ss, -40 C, 1.71 V. The table lists the
+attempts. Attempt 1 is from the first cut's whole signoff run. Attempts 2
+and 3 were run with `signoff sim signoff/mirga.toml tran --corner ss --at
+vdd=1.71 --at temp=-40 --schematic` on a copy of the project (the schematic
+without wire loads, where the landed design reads 1.33 us), and neither was
+kept.
+
+| Attempt | Change | Settling at ss, -40 C, 1.71 V | Cost |
+|---|---|---|---|
+| 1 (landed) | Cfg from 30 to 20 pF | 1.33 us, 1.35 us on the extracted core | none |
+| 2 | Rgb from 2 to 1 kohm | 1.28 us | nf_high 0.1 dB worse at ff, 85 C (5.88 dB) |
+| 3 | Bias replica and its mirror at twice the current | 1.24 us | 0.2 mA of supply current |
+
+A transient that saves every bias node at the same point shows vgate
+within 5 mV at 0.91 us, vcas at 0.92 us, vfollow at 1.22 us, the LNA gate
+at 1.18 us and the drain at 1.35 us. The drain is about ten times as
+sensitive as the gate, so it needs the gate within about 0.5 mV. Halving
+Rgb or the replica's output impedance moved it by only 0.05 to 0.1 us,
+which shows that the slow mode is not the gate's RC alone but the gate,
+the two DC blocks and the feedback loop together, as review R4 warned. The
+row stays pending with its best figure.
