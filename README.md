@@ -130,9 +130,10 @@ OPEN means that everything that failed is on the pending list.
 
 `.ci/run` checks for the tools, installs the Python packages, prints
 `signoff/pending` and calls `make test`. On a clean clone on the 8-core
-machine here, with an empty HOME, the last CI run took 1 minute 40 seconds,
-of which `make test` took 98 seconds. The Python packages were already
-installed, so pip had nothing to fetch.
+machine here, with an empty HOME, the last CI run took 12 minutes 3
+seconds, of which `make test` took 721 seconds, nearly all of it the rows
+on the extracted core. The Python packages were already installed, so pip
+had nothing to fetch.
 
 ## 5 Files
 
