@@ -9,24 +9,8 @@
 * ------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------
-* Every node starts at 0 V (uic, no .ic). The supply and the reference
-* current ramp up in 0.2 us, the range changes at 1.6 us, and the -30 dBm
-* tone is on only in the two measurement windows.
-.param code=8
-.param tone_peak = {sqrt(8 * 50 * 1m * 10 ** (-30 / 10))}
-Vsupply vdd      0 PWL(0 0 0.2u {vdd})
-Vground vss      0 0
-Bref    vdd      iref I = {100u * (temper + 273.15) / 300.15 * min(time / 0.2u, 1)}
-Vlow    low_gain 0 PWL(0 0 1.6u 0 1.601u {vdd})
-Vtrim0  trim0    0 PWL(0 0 0.2u {vdd * (code - 2 * floor(code / 2))})
-Vtrim1  trim1    0 PWL(0 0 0.2u {vdd * (floor(code / 2) - 2 * floor(code / 4))})
-Vtrim2  trim2    0 PWL(0 0 0.2u {vdd * (floor(code / 4) - 2 * floor(code / 8))})
-Vtrim3  trim3    0 PWL(0 0 0.2u {vdd * floor(code / 8)})
-Vwindow window   0 PWL(0 0 1.4u 0 1.402u 1 1.498u 1 1.5u 0 3.0u 0 3.002u 1 3.098u 1 3.1u 0)
-Bsource emf      0 V = {tone_peak} * sin(2 * pi * 1e9 * time) * v(window)
-Rsource emf      rf_in  50
-Rload   rf_out   0 100
-Xdut    rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga
+.param tone_level = -30
+.include power_up_fixture.spice
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l
 * its current density by up to 60 % at the cold corners. In the high range
 * all four fingers carry the 180 uA, which gives 4.8 mA in M1 (112 fingers).
 * In the low range section c is turned off through its cascode, so a and b
-* carry it at twice the density and M1a alone draws about 3.3 mA. A ratio
+* carry it at twice the density and M1a alone draws about 2.8 mA. A ratio
 * of two, not four, keeps M1a near the high range's gm/Id, so both ranges
 * drift alike over temperature and the range step stays flat.
 * The resistor lifts vcas above vgate by about 0.3 V, which puts the M1
