@@ -130,8 +130,8 @@ OPEN means that everything that failed is on the pending list.
 
 `.ci/run` checks for the tools, installs the Python packages, prints
 `signoff/pending` and calls `make test`. On a clean clone on the 8-core
-machine here, with an empty HOME, the last CI run took 13 minutes 18
-seconds, of which `make test` took 796 seconds, nearly all of it the rows
+machine here, with an empty HOME, the last CI run took 12 minutes 26
+seconds, of which `make test` took 745 seconds, nearly all of it the rows
 on the extracted core. The Python packages were already installed, so pip
 had nothing to fetch.
 
