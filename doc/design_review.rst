@@ -35,7 +35,8 @@ and the run that covers it.
        Cfd included. Cfd was cut to 10 pF and M2b to half width once the
        first simulation showed the plate's weight.
      - sparam rows flatness_high, s11_high and s11_low, met at every
-       corner in CI (worst 1.20 dB, -11.98 dB and -9.09 dB).
+       corner in CI on the extracted core (worst 1.22 dB, -11.82 dB and
+       -8.96 dB).
    * - R2
      - tt, code 8. The first gain equation left out the pin-to-gate
        divider, the cascode share, the follower's output resistance and
@@ -50,7 +51,9 @@ and the run that covers it.
      - fatal
      - The model is a small-signal network with Lg, Cin, Cgs, Cgd, Ls and
        the drain capacitance, fitted from port-level runs.
-     - model_agreement. Not yet run, because the model is not built.
+     - model_agreement at all 16 codes, met at every corner in CI on the
+       extracted core, 0.05 dB at worst (ff, 85 C, 1.71 V). The model is
+       fitted at codes 0 and 15 only.
    * - R4
      - tt, range change. Rgb of 10 kohm and 50 kohm hold resistors with
        30 pF blocks settle in 5 to 12 us.
@@ -59,7 +62,7 @@ and the run that covers it.
      - tran bench, which prints the settling time after power-up and
        after the range change, held by the project rows settle_power_up
        and settle_range. Run at every corner in CI. The range change
-       settles within 1 us. Power-up takes up to 1.33 us and is listed in
+       settles within 1 us. Power-up takes up to 1.35 us and is listed in
        signoff/pending.
    * - R5
      - ss, 1.71 V, 85 C, high R. PTAT current and the positive TC of
@@ -76,8 +79,10 @@ and the run that covers it.
      - serious
      - The range switch turns M1b off and the bias raises the current
        density of M1a to gm/Id 9 to 10.
-     - iip3_low from the model and a transistor two-tone sweep. Not yet
-       run, because the model is not built.
+     - iip3_low from the model, met at every corner in CI on the
+       extracted core, -3.21 dBm at worst (ss, -40 C, 1.71 V). The
+       transistor two-tone sweep of doc/crossing.md reads -3.42 dBm
+       there.
    * - R7
      - Codes 0 and 1 of the high range give Rin of 108 to 122 ohm, so
        S11 at the codes that the crossed corners pick is -6.8 to -7.8 dB.

@@ -91,3 +91,41 @@ at twice the density in the low range, which raises the low-range Rin), and
 Lg 2.5 nH with Ls 0.35 nH. In the whole signoff run on the extracted core
 s11_low then read -8.96 dB, flatness_high 1.22 dB and settle_range
 0.88 us at worst.
+
+## 9. The model's fixture biased M1 apart from the front end
+
+The first model fit read the core's ports with the source pin on a bias tee
+returned straight to ground. The front end returns M1 through the 0.27 ohm
+of the Ls coil, which costs 1.3 mV of gate-source voltage and about 1.6 %
+of the M1 current. Embedding the simulated three-port with the coils gave
+12.40 dB at ff, 85 C, 1.71 V and code 0, against 12.32 dB from the front
+end, so 0.08 dB of the model's error came from the fixture and not from
+the network.
+
+Fix: the tee returns through the DC loss of the source coil, read from the
+top cell, and so does the source pin of the core noise deck.
+
+## 10. The first model network could not fit the trim array
+
+The first network took the array as a conductance and a capacitance
+growing with the code between two bare nodes. Fitted to the core's ports
+at codes 0 and 15, it left 0.1 in S and a gain error that grew with the
+code, up to 0.36 dB at ff, 85 C, 1.71 V against the 0.3 dB of
+model_agreement. Below about 100 MHz the bias pins are no AC ground either,
+and fitting from 10 MHz pulled the band values.
+
+Fix: the network now holds both hold resistors to vcm, each off unit as
+its strip in series with the open switch, and the channel capacitance that
+an on switch adds to the gate end. The fit runs from 0.3 to 2.4 GHz. The
+fit then reads 0.016 in S and the gain error 0.02 to 0.06 dB at the five
+points that were run. The 10 MHz difference term of the IIP3 is taken from
+this network outside its fitted band.
+
+## 11. Model fits ran ten times slower side by side
+
+numpy's linear algebra started a thread a core for each fit, although
+every matrix is 12 x 12. Three fits run together with other benches took
+100 to 160 s each, against about 10 s with one thread.
+
+Fix: the model bench runs with OPENBLAS_NUM_THREADS=1 and
+OMP_NUM_THREADS=1.
