@@ -39,6 +39,7 @@ let nf_curve = 10 * log10(f_high)
 let nf_high_db = vecmax(nf_curve)
 let nf_high_1ghz_db = nf_curve[70]
 print nf_high_db nf_high_1ghz_db
+wrdata noise_curve.txt nf_curve
 
 * resistor noise check
 op

@@ -34,6 +34,13 @@ is one that also misses in CI and stands in signoff/pending.
 | trim_cover_low | 0.67 dB | 1.27 dB | 1.17 dB | 1.10 dB |
 | s11_trimmed | -9.35 dB | -7.70 dB (pending) | -8.95 dB | -9.98 dB |
 
+The trim rows above came from the first trim bench, which picked each
+code from a sweep of all 16 codes. The trim bench was run again at the four
+points after the trim became the network-analyser procedure (the code-8
+measurement, the model's gain per code and at most two confirming
+measurements a range). It picked the same codes, with 2 or 3 measurements a
+range, and gave the same figures to the last digit shown.
+
 The trim covers both ranges at all four points, with 0.67 dB or more. The
 crossings spread the gain before trim less than the CI corners do (10.30
 to 11.82 dB against 9.25 to 11.91 dB in the high range), because the
@@ -76,37 +83,70 @@ which leaves the cascodes 0.30 V, near the edge of saturation. M1 sits at
 ## 3 Two-tone run
 
 The two-tone run drives the low range at code 8 with two tones of equal
-available power at 1.00 and 1.01 GHz from the 50 ohm source, and takes the
-fundamental and the worse third-order product (0.99 or 1.02 GHz) from an
-FFT of three periods of the spacing, after the operating point. IIP3 is
-referred to the available power of one tone. The figures below come from
-`make two-tone`, run once on the extracted core with the bias schematic.
-The input sweep at tt, 27 C and 1.8 V gives a steady intercept, so the
-products follow the third-order slope up to -15 dBm a tone.
+available power at 1.00 and 1.01 GHz from the 50 ohm source. The
+fundamental and the worse third-order product (0.99 or 1.02 GHz) are taken
+at the 100 ohm load from an FFT of three periods of the spacing, after the
+operating point. Every power is that of one tone, and the gain here is the
+power of one fundamental at the load over its available power, which is
+not the voltage gain of the other sections.
 
-| Tone power | Output fundamental | Output IM3 | IIP3 |
+Each point is swept over -35, -30, -25, -20, -17, -15, -13, -11, -9 and
+-7 dBm a tone, at tt, 27 C and 1.8 V and at every row end (ss and ff at
+1.71 and 1.89 V and -40 and 85 C). The figures below come from
+`make two-tone`, run once over the whole sweep at all nine points (90 runs,
+three at a time, in 55 minutes) on the extracted core with the bias
+schematic. The target writes them to build/crossing/two_tone.csv.
+
+IIP3 is extrapolated from lines of slope 1 and 3 through the levels -35,
+-30 and -25 dBm, where IM3 rises 3.00 to 3.02 dB/dB at every point. The
+input compression point is the tone power at which the gain of each
+fundamental, with both tones on, has fallen 1 dB below its value at
+-35 dBm, interpolated linearly between levels, and the output point is the
+fundamental's power there. No single-tone compression run was made.
+
+The table below gives the figures of each point.
+
+| Point | Gain at -35 dBm | IIP3 | Input 1 dB compression | Output 1 dB compression |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.54 dB | -1.14 dBm | -14.67 dBm | -15.14 dBm |
+| ss, -40 C, 1.71 V | 1.05 dB | -3.39 dBm | -16.69 dBm | -16.64 dBm |
+| ss, -40 C, 1.89 V | 1.26 dB | -3.01 dBm | -16.29 dBm | -16.03 dBm |
+| ss, 85 C, 1.71 V | 2.30 dB | -0.72 dBm | -14.38 dBm | -13.08 dBm |
+| ss, 85 C, 1.89 V | 2.49 dB | -0.34 dBm | -13.95 dBm | -12.46 dBm |
+| ff, -40 C, 1.71 V | -2.25 dB | -0.31 dBm | -13.41 dBm | -16.66 dBm |
+| ff, -40 C, 1.89 V | -1.90 dB | -0.02 dBm | -12.90 dBm | -15.80 dBm |
+| ff, 85 C, 1.71 V | -1.94 dB | 1.51 dBm | -12.75 dBm | -15.69 dBm |
+| ff, 85 C, 1.89 V | -1.59 dB | 1.97 dBm | -12.23 dBm | -14.82 dBm |
+
+The sweep at tt, 27 C and 1.8 V gives the levels below, where the last
+column is the intercept of each level alone.
+
+| Tone power | Output fundamental | Output IM3 | IIP3 of the level |
 |---|---|---|---|
-| -35 dBm | -34.47 dBm | -102.24 dBm | -1.11 dBm |
+| -35 dBm | -34.46 dBm | -102.24 dBm | -1.11 dBm |
 | -30 dBm | -29.48 dBm | -87.23 dBm | -1.13 dBm |
 | -25 dBm | -24.54 dBm | -72.20 dBm | -1.17 dBm |
 | -20 dBm | -19.73 dBm | -57.17 dBm | -1.28 dBm |
+| -17 dBm | -17.02 dBm | -48.21 dBm | -1.41 dBm |
 | -15 dBm | -15.37 dBm | -42.42 dBm | -1.48 dBm |
+| -13 dBm | -13.93 dBm | -37.01 dBm | -1.46 dBm |
+| -11 dBm | -12.74 dBm | -32.24 dBm | -1.25 dBm |
+| -9 dBm | -11.85 dBm | -28.29 dBm | -0.78 dBm |
+| -7 dBm | -11.25 dBm | -25.20 dBm | -0.03 dBm |
 
-At -25 dBm a tone the row ends give the IIP3 below, against the -5 dBm of
-the specification, which judges it from the model.
+The worst point is ss at -40 C and 1.71 V, with an IIP3 of -3.39 dBm
+against the -5 dBm of the specification, which judges it from the model.
+It also compresses first, at -16.69 dBm a tone. Cold ss sets both figures
+at either supply, and the higher supply moves each by about 0.4 dB. Past
+compression the products grow more slowly than 3:1, so the intercept of a
+single level rises again above -13 dBm at tt.
 
-| Point | IIP3 |
-|---|---|
-| ss, -40 C, 1.71 V | -3.42 dBm |
-| ss, -40 C, 1.89 V | -3.04 dBm |
-| ss, 85 C, 1.71 V | -0.75 dBm |
-| ss, 85 C, 1.89 V | -0.37 dBm |
-| ff, -40 C, 1.71 V | -0.34 dBm |
-| ff, -40 C, 1.89 V | -0.04 dBm |
-| ff, 85 C, 1.71 V | 1.45 dBm |
-| ff, 85 C, 1.89 V | 1.93 dBm |
+The plot below was drawn by `make plots` from that table. It shows the
+sweep at tt and at the worst point, on the extracted core with the bias
+schematic.
 
-The worst point, ss at -40 C, keeps 1.6 dB. The range bias with twice the
-density, not four times, cost about 1 dB there: the same bench on the
-landed core before that change gave -2.17 dBm at ss, -40 C, 1.71 V and
--0.44 dBm at tt, both on the schematic with estimated loads.
+![Two-tone sweep at tt and at ss, -40 C, 1.71 V](plots/two_tone.png)
+
+An earlier run of the same bench at -25 dBm a tone, on the schematic with
+estimated loads and before the range bias went from four times the density
+to twice, gave -2.17 dBm at ss, -40 C, 1.71 V and -0.44 dBm at tt.
