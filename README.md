@@ -42,9 +42,11 @@ core extracted by Magic (capacitance only) and the bias block as a
 schematic with estimated wire loads. signoff's own tables label these rows
 "on the schematic", because the bias is one. Each run's cells.spice names
 the core netlist "extracted by Magic", which was read for the sparam,
-noise, tran and trim runs. No figure comes from a model. Worst is over
-every corner, supply and temperature point that the row names, and the
-mismatch samples run at tt.
+noise, tran, trim and model runs. The rows marked (model) come from the
+model, fitted at each point from runs of the same extracted core, and
+every other row from the transistors. Worst is over every corner, supply
+and temperature point that the row names, and the mismatch samples run at
+tt.
 
 | Row | Limit | Worst | Where | Spread over the points | Status |
 |---|---|---|---|---|---|
@@ -66,21 +68,37 @@ mismatch samples run at tt.
 | function_typical | at most 1 dB | 0.35 dB | tt | | met |
 | function | at most 3 dB | 2.76 dB | ff, 85 C, 1.71 V | 0.32 to 2.76 dB | met |
 | power_high | at most 38 mW | 20.4 mW | tt | | met |
-| iip3_low | at least -5 dBm | | | | pending, no model yet |
-| model_agreement | at most 0.3 dB | | | | pending, no model yet |
+| iip3_low (model) | at least -5 dBm | -3.21 dBm | ss, -40 C, 1.71 V | -3.21 to 1.64 dBm | met |
+| model_agreement (model) | at most 0.3 dB | 0.051 dB | ff, 85 C, 1.71 V | 0.012 to 0.051 dB | met |
 | s11_trimmed (project) | at most -8 dB | -7.70 dB | ff, 85 C, 1.71 V | -10.50 to -7.70 dB | pending |
 | resistor_noise (project) | 0.9 to 1.1 | 1.000 | tt | | met |
 | settle_power_up (project) | at most 1 us | 1.35 us | ss, -40 C, 1.71 V | 0.90 to 1.35 us | pending |
 | settle_range (project) | at most 1 us | 0.88 us | ss, 85 C, 1.89 V | 0.47 to 0.88 us | met |
 
 The run ends SIGNOFF OPEN while every miss stands in `signoff/pending`,
-which also lists the parts not built yet: the model, the fault that must
-move a figure of the model, and the datasheet. The noise bench also prints
-the noise budget at 1 GHz in units of F - 1. At ff, 85 C and 1.71 V it
-reads 2.45 in all: M1 1.32, the trim array 0.49, follower and sink 0.34,
-RL 0.12 and the rest 0.17. The planted
-fault gate_coil_unit_slip (tests/faults/) types Lg as 25 nH, and the run
-requires it to fail s11_high.
+which also lists the junction that extraction leaves out. The datasheet,
+doc/datasheet.rst, gives every row with its typical figure, the trim
+procedure, the model and its agreement with the transistors, and the main
+curves. The noise bench also prints the noise budget at 1 GHz in units of
+F - 1. At ff, 85 C and 1.71 V it reads 2.45 in all: M1 1.32, the trim
+array 0.49, follower and sink 0.34, RL 0.12 and the rest 0.17.
+
+The model (mirga/model.py) is the small-signal network of the front end
+with the second- and third-order terms of M1 and the follower. The bench
+`model` fits it at each point from the core's three-port S-parameters at
+codes 0 and 15, a DC sweep of vgate, steps of vsink and the core's output
+noise, all at the pins of the extracted core. Its high-range gain agrees
+with the transistors within 0.051 dB at every code, and its low-range
+IIP3 is -3.21 dBm at worst, where the transistor two-tone sweep reads
+-3.42 dBm. The production trim (mirga/trim.py) reads a network analyser's
+Touchstone file at 50 ohm, renormalises it to 50 and 100 ohm, and picks
+each range's code from the measurement at code 8 and the model's gain per
+code, with at most two confirming measurements a range.
+
+Two circuit faults are planted (tests/faults/). gate_coil_unit_slip types
+Lg as 25 nH, and the run requires it to fail s11_high. trim_bus_order
+crosses trim2 and trim3 in the top cell, which the model's fit at codes 0
+and 15 cannot see, and the run requires it to fail model_agreement.
 
 The drawn core has its own configuration, signoff/core.toml, which ends
 SIGNOFF PASS. It requires zero DRC errors in KLayout and Magic, an LVS
@@ -94,9 +112,7 @@ current and a drain shunt on the trim bits) is described in doc/attempts/
 and reviewed in doc/design_review.rst, section 5. It is not built, because
 the review found six cases that it must answer first. The crossing,
 large-signal and two-tone runs are make targets outside CI, and their
-results are in doc/crossing.md. The two-tone run gives a low-range IIP3 of
--3.4 dBm at worst (ss, -40 C, 1.71 V) on the transistors, against the
--5 dBm that the specification judges from the model.
+results are in doc/crossing.md.
 
 ## 3 Layout
 
@@ -116,10 +132,11 @@ it needs (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) with pip.
 |---|---|
 | `make sim` | draws the core and runs every bench at the typical corner with `signoff sim`, printing their table (build/sim/table.md) |
 | `make layout` | draws the core into build/layout/mirga_core.gds (Magic draws the kit's devices) |
-| `make plots` | redraws doc/layout.png from that GDS |
+| `make plots` | redraws doc/layout.png from that GDS and the datasheet's curves in doc/plots/ from runs at ss, tt and ff |
+| `make nominal-gains` | runs the model at tt, 1.8 V and 27 C and writes its gain per code to mirga/nominal_gains.csv, which the production trim reads |
 | `make crossing` | runs the sparam, noise, tran and trim benches at the four crossed corners |
 | `make large-signal` | runs the tran bench with a -20 dBm tone where the headroom is least |
-| `make two-tone` | runs the low-range two-tone bench over input power at tt and at -25 dBm at the row ends |
+| `make two-tone` | runs the low-range two-tone bench over input power, into compression, at tt and at the row ends |
 | `make test` | runs the pytest tests, draws the core, and runs the whole `signoff run` of signoff/core.toml and signoff/mirga.toml, which is what CI runs |
 
 The project needs these tools from the machine: ngspice, Magic, the SKY130
@@ -150,7 +167,7 @@ The table below lists where each part lives.
 | spice/mirga.spice | the top cell, which the decks include |
 | layout/ | gdstk drawing of the core: lna.py, trim_array.py, buffer.py, their assembly core.py, shared shapes and rows, and the kit's devices through Magic |
 | benches/ | sparam, noise, stability and tran decks, the core's own sparam deck, the large-signal and two-tone decks, and crossing.toml for the runs outside CI |
-| mirga/ | S-parameter reduction, noise budget, two-tone intercept, Touchstone I/O and the production trim |
+| mirga/ | the model (model.py, fitted from the core's port-level runs in blocks.py), S-parameter reduction, noise budget, two-tone intercept, Touchstone I/O, the production trim with the model's nominal gain per code (nominal_gains.csv, written by `make nominal-gains`), and the datasheet's plots |
 | tests/ | pytest tests of the measurement code, their cases, and the planted faults |
 | signoff/ | mirga.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |
-| doc/ | design review record, design failures, attempts, crossing and large-signal results, and the layout plot |
+| doc/ | the datasheet (datasheet.rst) with its plots, the design review record, design failures, attempts, crossing and large-signal results, and the layout plot |
