@@ -37,7 +37,7 @@ class ModelError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
-# Starting values are the design's, in SI units. Shared parameters are the
+# Starting values near the design's, in SI units. Shared parameters are the
 # same in both ranges, the others are fitted to each range on its own.
 
 SHARED = {
@@ -64,16 +64,28 @@ SHARED = {
     "c_out":             32e-12,
 }
 
-PER_RANGE = {
-    "high": {"gm": 60e-3, "gmb": 12e-3, "g_ds": 0.2e-3, "c_gs": 0.7e-12, "c_gd": 0.15e-12, "c_gate": 0.1e-12,
-             "c_source": 0.5e-12, "gm_cascode": 60e-3, "c_cascode": 1e-12, "c_drain": 0.2e-12, "g_base": 1 / 900, "c_base": 20e-15,
-             "r_gate": 100.0, "r_source": 50.0, "r_cascode": 50.0, "r_drain": 50.0,
-             "c_transfer": 0.1e-12},
-    "low":  {"gm": 25e-3, "gmb": 5e-3, "g_ds": 0.1e-3, "c_gs": 0.25e-12, "c_gd": 0.05e-12, "c_gate": 0.1e-12,
-             "c_source": 0.5e-12, "gm_cascode": 25e-3, "c_cascode": 0.5e-12, "c_drain": 0.2e-12, "g_base": 1 / 900 + 1 / 350, "c_base": 20e-15,
-             "r_gate": 100.0, "r_source": 50.0, "r_cascode": 50.0, "r_drain": 50.0,
-             "c_transfer": 0.1e-12},
+# Starting values of each range: high, low
+RANGE_START = {
+    "gm":          (60e-3,     25e-3),
+    "gmb":         (12e-3,     5e-3),
+    "g_ds":        (0.2e-3,    0.1e-3),
+    "c_gs":        (0.7e-12,   0.25e-12),
+    "c_gd":        (0.15e-12,  0.05e-12),
+    "c_gate":      (0.1e-12,   0.1e-12),
+    "c_source":    (0.5e-12,   0.5e-12),
+    "gm_cascode":  (60e-3,     25e-3),
+    "c_cascode":   (1e-12,     0.5e-12),
+    "c_drain":     (0.2e-12,   0.2e-12),
+    "g_base":      (1 / 900,   1 / 900 + 1 / 350),
+    "c_base":      (20e-15,    20e-15),
+    "r_gate":      (100.0,     100.0),
+    "r_source":    (50.0,      50.0),
+    "r_cascode":   (50.0,      50.0),
+    "r_drain":     (50.0,      50.0),
+    "c_transfer":  (0.1e-12,   0.1e-12),
 }
+PER_RANGE = {name: {key: values[index] for key, values in RANGE_START.items()}
+             for index, name in enumerate(("high", "low"))}
 
 
 @dataclass
@@ -190,7 +202,7 @@ def lossy(capacitance, resistance, s):
 
 def off_units_admittance(p, code, s):
     """Units that are off hang on the drain end through their strip and the open switch."""
-    return (15 - code) / (1 / p["g_unit"] + 1 / (s * p["c_off"]))
+    return (CODES[-1] - code) / (1 / p["g_unit"] + 1 / (s * p["c_off"]))
 
 
 def core_network(p, code, omega, extra_nodes=()):
@@ -248,8 +260,10 @@ def port_admittance(network, ports):
 
 
 def s_from_y(y, ohms=PORT_OHMS):
+    """S = (1 - Z0 Y) (1 + Z0 Y)^-1 with one real reference at every port."""
     identity = np.eye(y.shape[-1])
-    return np.linalg.solve((identity + ohms * y).swapaxes(-1, -2), (identity - ohms * y).swapaxes(-1, -2)).swapaxes(-1, -2)
+    transposed = np.linalg.solve((identity + ohms * y).swapaxes(-1, -2), (identity - ohms * y).swapaxes(-1, -2))
+    return transposed.swapaxes(-1, -2)
 
 
 # Core as the fit deck drives it: source pin on a bias tee, three 50 ohm ports
