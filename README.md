@@ -147,10 +147,10 @@ OPEN means that everything that failed is on the pending list.
 
 `.ci/run` checks for the tools, installs the Python packages, prints
 `signoff/pending` and calls `make test`. On a clean clone on the 8-core
-machine here, with an empty HOME, the last CI run took 12 minutes 26
-seconds, of which `make test` took 745 seconds, nearly all of it the rows
-on the extracted core. The Python packages were already installed, so pip
-had nothing to fetch.
+machine here, with an empty HOME, the last CI run took 18 minutes 13
+seconds (.ci/run printed 1090 s). Of that, the rows of signoff/mirga.toml
+on the extracted core took 902 s and its two planted faults 111 s. The
+Python packages were already installed, so pip had nothing to fetch.
 
 ## 5 Files
 

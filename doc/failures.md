@@ -129,3 +129,14 @@ every matrix is 12 x 12. Three fits run together with other benches took
 
 Fix: the model bench runs with OPENBLAS_NUM_THREADS=1 and
 OMP_NUM_THREADS=1.
+
+## 12. The analyser trim could keep code 8 without seeing the step
+
+The first cut of the network-analyser trim measured a new code only when
+the prediction moved the pick. When the first pick was code 8 itself, a
+range ended with one measurement, so a step 20 % shorter than the model's
+went unseen, and a synthetic case kept code 8 at 0.15 dB from the target
+where code 7 lay 0.12 dB from it.
+
+Fix: a pick that is the only code measured so far has its neighbour on the
+target's side measured, so every range takes 2 or 3 measurements.
