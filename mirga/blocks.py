@@ -14,6 +14,7 @@ FIXTURE = PROJECT_ROOT / "benches" / "fixture.spice"
 TOP_CELL = PROJECT_ROOT / "spice" / "mirga.spice"
 
 FIT_CODES = (0, 15)
+MIDDLE_CODE = 8
 RANGES = {"high": 0, "low": 1}
 CODES = range(16)
 FIT_SWEEP = "sp lin 22 0.3g 2.4g"
@@ -28,7 +29,7 @@ TWO_PORT_VECTORS = "S_1_1 S_2_1 S_1_2 S_2_2"
 
 CONTROL_START = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-# Bias tee of the source pin in the fit deck, also in the model's fixture
+# Bias tee of the source pin in the fit deck, which the model also holds
 TEE_INDUCTANCE = 100e-6
 TEE_CAPACITANCE = 100e-9
 
@@ -90,7 +91,7 @@ def port_matrix(vectors, ports):
 
 def heading(title, header, netlist):
     return "\n".join([title, header.rstrip("\n"), f'.include "{Path(netlist).resolve()}"',
-                      ".param code=8 low=0", f'.include "{FIXTURE}"'])
+                      f".param code={MIDDLE_CODE} low=0", f'.include "{FIXTURE}"'])
 
 
 def setting(code, low):
@@ -128,10 +129,10 @@ def core_deck(header, netlist, source_ohms):
             lines += setting(code, low) + [FIT_SWEEP, f"wrdata core_{name}_code{code:02d}.txt {PORT_VECTORS}"]
 
     # M1 transfer in the low range
-    lines += setting(8, 1) + [GATE_STEPS, "wrdata gate_steps.txt i(Vsource_dc) i(Vcore_supply)"]
+    lines += setting(MIDDLE_CODE, 1) + [GATE_STEPS, "wrdata gate_steps.txt i(Vsource_dc) i(Vcore_supply)"]
 
     # Follower against its sink current
-    lines += setting(8, 1)
+    lines += setting(MIDDLE_CODE, 1)
     for index, step in enumerate(SINK_STEPS):
         lines += [f"alter Vsink_step dc={step:g}", "op",
                   f"wrdata sink_op{index}.txt i(Vsource_dc) i(Vcore_supply)",
@@ -184,7 +185,7 @@ def front_deck(header, netlist):
     for name, low in RANGES.items():
         for code in CODES:
             lines += setting(code, low) + [CODE_SWEEP, f"wrdata front_{name}_code{code:02d}.txt {TWO_PORT_VECTORS}"]
-        lines += setting(8, low) + [BAND_SWEEP, f"wrdata front_{name}_band.txt {TWO_PORT_VECTORS}"]
+        lines += setting(MIDDLE_CODE, low) + [BAND_SWEEP, f"wrdata front_{name}_band.txt {TWO_PORT_VECTORS}"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

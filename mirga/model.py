@@ -14,17 +14,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-BOLTZMANN = 1.380649e-23
-REFERENCE_KELVIN = 290.0
-SOURCE_OHMS = 50.0
-LOAD_OHMS = 100.0
+from mirga import blocks, ngspice
+from mirga.blocks import CODES, MIDDLE_CODE, TEE_CAPACITANCE, TEE_INDUCTANCE
+from mirga.noise import BOLTZMANN, REFERENCE_KELVIN, SOURCE_OHMS
+from mirga.sparam import CENTRE, db, voltage_gain
+from mirga.twotone import HIGH_TONE, LOAD_OHMS, LOW_TONE, power_dbm
+
 PORT_OHMS = 50.0
 COIL_Q = 8.0
 COIL_Q_HZ = 1e9
-CENTRE = 1.0e9
-LOW_TONE = 1.00e9
-HIGH_TONE = 1.01e9
-CODES = range(16)
 
 PROJECT_ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = PROJECT_ROOT / "spice" / "mirga.spice"
@@ -267,8 +265,6 @@ def s_from_y(y, ohms=PORT_OHMS):
 
 
 # Core as the fit deck drives it: source pin on a bias tee, three 50 ohm ports
-TEE_INDUCTANCE = 100e-6
-TEE_CAPACITANCE = 100e-9
 FIT_PORTS = ("in", "tee", "out")
 
 
@@ -312,9 +308,6 @@ def s11(p, code, frequency, coils):
     impedance = v / (1 / SOURCE_OHMS - v / SOURCE_OHMS)
     return (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)
 
-
-def db(value):
-    return 20 * np.log10(np.abs(value))
 
 
 # ------------------------------------------------------------------------------
@@ -452,8 +445,7 @@ def two_tone(p, code, coils, terms, tone_dbm):
     """Fundamental and IM3 power at the load, each tone of tone_dbm available."""
     h1, h3 = third_order(p, code, coils, terms)
     emf = np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (np.asarray(tone_dbm, float) / 10))
-    power = lambda amplitude: 10 * np.log10(amplitude ** 2 / (2 * LOAD_OHMS) / 1e-3)
-    return power(abs(h1) * emf), power(0.75 * abs(h3) * emf ** 3)
+    return power_dbm(abs(h1) * emf), power_dbm(0.75 * abs(h3) * emf ** 3)
 
 
 def iip3_dbm(p, code, coils, terms):
@@ -590,7 +582,6 @@ def fit_gamma(p, code, frequency, measured_density, kelvin, gm_sink, source_ohms
 # Characterisation from one set of block runs
 # ------------------------------------------------------------------------------
 
-MIDDLE_CODE = 8
 TONES_DBM = np.arange(-40.0, 1.0, 1.0)
 
 
@@ -628,7 +619,7 @@ def transistor_gain_db(frequency, s, at=CENTRE):
     index = int(np.argmin(np.abs(frequency - at)))
     if abs(frequency[index] - at) > 1e-6 * at:
         raise ModelError(f"the transistor run has no point at {at / 1e9:g} GHz")
-    return float(db(s[index, 1, 0] * math.sqrt(LOAD_OHMS / SOURCE_OHMS) / (1 + s[index, 0, 0])))
+    return float(db(voltage_gain(s[index, 0, 0], s[index, 1, 0], SOURCE_OHMS, LOAD_OHMS)))
 
 
 def worst_distance(first, second):
@@ -753,8 +744,6 @@ def write_curves(folder, fit, curves):
 # ------------------------------------------------------------------------------
 
 def main(arguments=None):
-    from mirga import blocks, ngspice
-
     parser = argparse.ArgumentParser(prog="python3 -m mirga.model",
                                      description="Run the core and bias at the pins at the corner that "
                                                  "$SIGNOFF_HEADER gives, fit the model and print its figures.")
