@@ -62,7 +62,7 @@ xcas_off   cascode_c   low_gain   vss         vss  sky130_fd_pr__nfet_01v8     l
 * leaves saturation there and delivers about 10 % less, which lowers the
 * follower source by about 50 mV, still 0.23 V above the sink's Vdsat.
 
-xrep_fol   vfollow     vfollow    follow_tap  follow_tap  sky130_fd_pr__nfet_01v8     l=0.15  w=15    nf=3   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ Mf / 40
+xrep_fol   vfollow     vfollow    follow_tap  follow_tap  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Mf / 40
 xr_tap     follow_tap  vss        vss              sky130_fd_pr__res_high_po   w=1     l=9.1                                                  $ 3.33 kohm
 
 * --------------------------------------------------------------------------

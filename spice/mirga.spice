@@ -12,7 +12,7 @@ Xcore   in src rf_out low_gain trim0 trim1 trim2 trim3
 + vgate vcas vcm vfollow vsink vdd vss mirga_core
 Xbias   iref low_gain vgate vcas vcm vfollow vsink vdd vss mirga_bias
 * Lg 2.5 nH, sized with the loop phase and the MIM plates on the input
-Xlg     rf_in in  coil inductance=2.2n
+Xlg     rf_in in  coil inductance=2.5n
 * Ls 0.35 nH to the package ground
-Xls     src   vss coil inductance=0.45n
+Xls     src   vss coil inductance=0.35n
 .ends mirga
