@@ -24,8 +24,8 @@ XMswitch switch_end bit  inner vss sky130_fd_pr__nfet_01v8 l=0.15 w={switch_widt
 * Each code step adds conductance in the feedback and at the drain
 * together, so the gain falls while Rin stays near 50 ohm.
 .subckt trim_pair drain_end gate_end shunt bit vss
-Xfeedback drain_end gate_end bit vss trim_unit length=31 switch_width=4.5
-Xshunt    drain_end shunt    bit vss trim_unit length=2.43 switch_width=18
+Xfeedback drain_end gate_end bit vss trim_unit length=38 switch_width=4.5
+Xshunt    drain_end shunt    bit vss trim_unit length=3.0 switch_width=18
 .ends trim_pair
 
 * ------------------------------------------------------------------------
