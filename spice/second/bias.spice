@@ -3,7 +3,7 @@
 * Second-design reference mirror and bias levels
 * ==========================================================================
 
-.subckt mirga_bias iref low_gain vgate vcas vcm vfollow vsink vdd vss
+.subckt mirga_bias iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss
 
 * --------------------------------------------------------------------------
 * Reference and PMOS mirror
@@ -17,6 +17,12 @@
 xref       iref        iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=3.33  nf=1   ad=0.966  as=0.966  pd=7.24   ps=7.24   $ Ms / 60
 xr_sink    iref        vsink      vss              sky130_fd_pr__res_high_po   w=0.35  l=19.1                                                 $ 20 kohm, 40 ns with 2 pF
 xmirror    pbias       iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=3.33  nf=1   ad=0.966  as=0.966  pd=7.24   ps=7.24   $ copy of xref
+
+* Bleed reference, 45 uA into a diode of the bleed's length at 1/100 of its
+* width. Its drain sits 0.36 to 0.57 V above vss over the corners, above
+* the NMOS copy's Vdsat of 0.19 to 0.34 V.
+xmirror_bleed vbleed   iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=1.5   nf=1   ad=0.435  as=0.435  pd=4.58   ps=4.58   $ 0.45 of xref
+xp_bleed   vbleed      vbleed     vdd         vdd  sky130_fd_pr__pfet_01v8     l=0.35  w=3     nf=1   ad=0.87   as=0.87   pd=6.58   ps=6.58   $ bleed / 100
 
 * PMOS units of 10 um at 10 uA
 xp_ref     pbias       pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=100   nf=10  ad=29     as=29     pd=105.8  ps=125.8  $ 10 units

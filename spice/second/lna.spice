@@ -6,7 +6,7 @@
 * feedback_gate, so both feedback nodes are ports. Every MIM is the drawn
 * 30 x 30 um unit (1.8 pF), repeated, because LVS compares MIM sizes.
 
-.subckt lna in src drain feedback_drain feedback_gate low_gain vgate vcas vdd vss
+.subckt lna in src drain feedback_drain feedback_gate shunt low_gain vgate vcas vbleed vdd vss
 
 * ------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -63,9 +63,27 @@ XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------
-* RL 75 ohm in two strips, 0.75 V drop at 10 mA
-XRL1    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=1.45
-XRL2    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=1.45
+* RL 117 ohm in two strips, 0.67 V drop at tt, where the bleed leaves it
+* 5.6 of M1's 9.2 mA. gm RL, not Rf, caps the gain of code 0.
+XRL1    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.9
+XRL2    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.9
+
+* ------------------------------------------------------------------------
+* Bleed
+* ------------------------------------------------------------------------
+* The bleed carries 35 to 40 % of M1's high-range current as 100 times the
+* bias block's diode. Its gate line is filtered to 2.2 MHz, so the diode's
+* noise is not copied into the drain.
+XMbleed     drain      bleed_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=300 nf=60
++ ad=43.5  as=44.95 pd=317.4  ps=328
+XRbleed     vbleed     bleed_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+XCbleed1    bleed_gate vdd        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbleed2    bleed_gate vdd        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Bleed off in the low range, where M1a alone carries 2.8 mA. The pull-up
+* lifts the gate to 0.8 to 0.9 V below vdd, where the bleed passes at
+* most about 0.1 mA.
+XMbleed_off vdd        range      bleed_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------
 * Feedback DC blocks and low-range resistor
@@ -98,6 +116,12 @@ XCfg11  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po_2p85 l=1.6
 XMlow   low_mid range    feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
 + ad=7.25  as=8.7   pd=52.9   ps=63.48
+* Range shunt, a short strip and its switch from the drain to the held
+* shunt node. It lowers the low range's gain, which the larger RL raised,
+* while Rin stays matched.
+XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.3
+XMshunt_low shunt_mid      range     shunt vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12
++ ad=8.7   as=10.15 pd=63.48  ps=74.06
 
 * ------------------------------------------------------------------------
 * Range line

@@ -25,7 +25,7 @@ XMswitch switch_end bit  inner vss sky130_fd_pr__nfet_01v8 l=0.15 w={switch_widt
 * together, so the gain falls while Rin stays near 50 ohm.
 .subckt trim_pair drain_end gate_end shunt bit vss
 Xfeedback drain_end gate_end bit vss trim_unit length=38 switch_width=4.5
-Xshunt    drain_end shunt    bit vss trim_unit length=3.0 switch_width=18
+Xshunt    drain_end shunt    bit vss trim_unit length=2.4 switch_width=18
 .ends trim_pair
 
 * ------------------------------------------------------------------------
