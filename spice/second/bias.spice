@@ -21,7 +21,7 @@ xmirror    pbias       iref       vss         vss  sky130_fd_pr__nfet_01v8     l
 * Bleed reference, 45 uA into a diode of the bleed's length at 1/100 of its
 * width. Its drain sits 0.36 to 0.57 V above vss over the corners, above
 * the NMOS copy's Vdsat of 0.19 to 0.34 V.
-xmirror_bleed vbleed   iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=1.5   nf=1   ad=0.435  as=0.435  pd=4.58   ps=4.58   $ 0.45 of xref
+xmirror_bleed vbleed   iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=1.9   nf=1   ad=0.551  as=0.551  pd=4.98   ps=4.98   $ 0.57 of xref
 xp_bleed   vbleed      vbleed     vdd         vdd  sky130_fd_pr__pfet_01v8     l=0.35  w=3     nf=1   ad=0.87   as=0.87   pd=6.58   ps=6.58   $ bleed / 100
 
 * PMOS units of 10 um at 10 uA

@@ -119,9 +119,9 @@ XMlow   low_mid range    feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 n
 * Range shunt, a short strip and its switch from the drain to the held
 * shunt node. It lowers the low range's gain, which the larger RL raised,
 * while Rin stays matched.
-XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.3
-XMshunt_low shunt_mid      range     shunt vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12
-+ ad=8.7   as=10.15 pd=63.48  ps=74.06
+XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.15
+XMshunt_low shunt_mid      range     shunt vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
++ ad=17.4  as=18.85 pd=126.96 ps=137.54
 
 * ------------------------------------------------------------------------
 * Range line
