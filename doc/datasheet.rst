@@ -214,6 +214,8 @@ step_trimmed_mismatch       8.5 to 9.5  8.78   tt, 85 C, 1.71 V, sample 8   8.89
 trim_cover_high             >= 0        1.15   ff, 27 C, 1.8 V              2.48     2.48    dB    met
 trim_cover_low              >= 0        0.67   ss, 27 C, 1.8 V              1.83     1.83    dB    met
 s11_trimmed (project)       <= -8       -7.70  ff, 85 C, 1.71 V             -10.20   -10.50  dB    pending
+flatness_trimmed (project)  <= 1.5      2.09   ff, -40 C, 1.71 V            0.75     0.60    dB    pending
+nf_trimmed (project)        <= 5        5.30   ss, 85 C, 1.71 V             4.47     3.46    dB    pending
 ==========================  ==========  =====  ===========================  =======  ======  ====  =======
 
 The typical cells come from run 8, which picked code 7 in the high range
@@ -221,7 +223,13 @@ and code 8 in the low range. The typical cells of the mismatch rows are
 those of the same run without mismatch.
 
 The row s11_trimmed is S11 from 0.3 to 2 GHz at the picked codes in both
-ranges. Its worst point is the high range at code 3.
+ranges. Its worst point is the high range at code 3. The rows
+flatness_trimmed and nf_trimmed hold the high range's flatness and its noise
+figure from .noise over the same band at the picked code, against the
+specification's limits of 1.5 dB and 5 dB. A fast part at code 3 tilts by
+up to 2.09 dB, and a slow part at code 10 reads 5.30 dB at 85 C and
+1.71 V. Their figures come from `signoff sim signoff/mirga.toml trim
+--samples 0` on the extracted core with the bias schematic.
 
 4.2 Small signal before trim
 ----------------------------
@@ -625,14 +633,16 @@ requires LVS to fail on it.
 The rows and parts below stand in signoff/pending, with the best figure of
 each row that has one.
 
-===============  =============================================================================
-Item             State
-===============  =============================================================================
-nf_high          5.87 dB at ff, 85 C, 1.71 V (5.14 dB at tt, 85 C), three attempts recorded
-s11_trimmed      -7.70 dB at ff, 85 C, 1.71 V, high range at code 3, three attempts recorded
-settle_power_up  1.35 us at ss, -40 C, 1.71 V (1.09 to 1.20 us at tt, 1.13 us at 1.8 V and 27 C), three attempts recorded
-well-junction    the follower's p-well to deep n-well junction, left out by extraction
-===============  =============================================================================
+================  =============================================================================
+Item              State
+================  =============================================================================
+nf_high           5.87 dB at ff, 85 C, 1.71 V (5.14 dB at tt, 85 C), three attempts recorded
+s11_trimmed       -7.70 dB at ff, 85 C, 1.71 V, high range at code 3, three attempts recorded
+flatness_trimmed  2.09 dB at ff, -40 C, 1.71 V, high range at code 3
+nf_trimmed        5.30 dB at ss, 85 C, 1.71 V, high range at code 10
+settle_power_up   1.35 us at ss, -40 C, 1.71 V (1.09 to 1.20 us at tt, 1.13 us at 1.8 V and 27 C), three attempts recorded
+well-junction     the follower's p-well to deep n-well junction, left out by extraction
+================  =============================================================================
 
 The well junction is about 0.1 pF on the follower source, and Magic leaves
 it out of the extracted netlist, so no figure of this datasheet includes it.

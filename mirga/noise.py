@@ -1,14 +1,17 @@
 # ==============================================================================
 # noise.py
-# Noise budget of the high range at 1 GHz
+# Noise figure and noise budget of the high range
 # ==============================================================================
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
-from mirga.sparam import report, run_folder
+import numpy as np
+
+from mirga.sparam import BAND, band_mask, report, run_folder
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
@@ -31,14 +34,78 @@ EXTRACTED = re.compile(r"^xdut\.xcore\.(x\d+)(\.x0)?$")
 NETLIST_FILE = "cells.spice"
 TRIM_BITS = {"trim0", "trim1", "trim2", "trim3"}
 
+SPECTRUM_COLUMNS = ["frequency", "inoise_spectrum"]
+
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 MOS_TOTAL = re.compile(r"^onoise_total\.m\.(.+)\.msky130_fd_pr__[np]fet_\w+$")
 RESISTOR_PART = re.compile(r"^onoise_total_r\.(.+)\.r\w+$")
 
 
 class NoiseError(ValueError):
-    """A budget file that is missing, garbled or inconsistent."""
+    """A noise file that is missing, garbled or inconsistent."""
 
+
+# ------------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------------
+
+def excess_noise(input_density):
+    """F - 1 of an input-referred noise power density in V^2/Hz, at a 290 K, 50 ohm source."""
+    return input_density / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS)
+
+
+def noise_figure_db(input_noise):
+    """NF in dB of an input-referred noise density in V/rtHz, from a noiseless source."""
+    return 10 * np.log10(1 + excess_noise(np.asarray(input_noise) ** 2))
+
+
+def read_input_noise(path):
+    """Frequencies and input-referred noise density of a wrdata file of inoise_spectrum."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} does not exist")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+
+    # Header written by wr_vecnames
+    header = [word.lower() for word in lines[0][1]] if lines else []
+    if header != SPECTRUM_COLUMNS:
+        found = " ".join(lines[0][1]) if lines else "nothing"
+        raise NoiseError(f"{path}: the header is '{found}', expected '{' '.join(SPECTRUM_COLUMNS)}' "
+                         "(wr_singlescale and wr_vecnames set)")
+
+    # Rows of frequency and density
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != len(SPECTRUM_COLUMNS):
+            raise NoiseError(f"{path}:{number}: {len(words)} columns, expected {len(SPECTRUM_COLUMNS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: '{' '.join(words)}' holds a word that is not a number") from None
+        if not all(map(math.isfinite, values)) or values[1] < 0:
+            raise NoiseError(f"{path}:{number}: '{' '.join(words)}' is not a finite, non-negative density")
+        rows.append(values)
+    if not rows:
+        raise NoiseError(f"{path} holds no data rows")
+    frequencies, density = np.array(rows).T
+    if np.any(np.diff(frequencies) <= 0):
+        raise NoiseError(f"{path}: the frequencies do not rise from row to row")
+    return frequencies, density
+
+
+def nf_worst_db(path, band=BAND):
+    """Largest noise figure over band of a wrdata file of inoise_spectrum."""
+    frequencies, density = read_input_noise(path)
+    try:
+        mask = band_mask(frequencies, band, path)
+    except ValueError as error:
+        raise NoiseError(str(error)) from None
+    return float(np.max(noise_figure_db(density[mask])))
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
 
 def read_budget(path):
     """{name: value} of every 'name = value' line of an integrated noise plot."""
@@ -133,7 +200,7 @@ def group_of(instance, core=None):
 
 def budget(values, bandwidth_hz, core=None):
     """Excess noise factor F - 1 and its share by group, in the same units."""
-    excess = values["inoise_total"] ** 2 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHMS * bandwidth_hz)
+    excess = excess_noise(values["inoise_total"] ** 2 / bandwidth_hz)
     output = values["onoise_total"] ** 2
     devices = device_noise(values)
 
@@ -147,6 +214,10 @@ def budget(values, bandwidth_hz, core=None):
         shares[group_of(instance, core)] += excess * power / output
     return {"noise_excess_1ghz": excess} | {f"noise_{group}": share for group, share in shares.items()}
 
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirga.noise",

@@ -61,15 +61,19 @@ def gain_db(network):
     return db(voltage_gain(network.s[:, 0, 0], network.s[:, 1, 0], z01, z02))
 
 
-def in_band(network, band):
-    """Mask of the points within band, after checking that the data reach both ends."""
+def band_mask(frequencies, band, name):
+    """Mask of the frequencies within band, after checking that they reach both ends."""
     low, high = band
-    frequencies = network.f
     slack = GRID_TOLERANCE * high
     if frequencies[0] > low + slack or frequencies[-1] < high - slack:
-        raise ValueError(f"{network.name}: the data run from {frequencies[0]:.6g} to {frequencies[-1]:.6g} Hz "
+        raise ValueError(f"{name}: the data run from {frequencies[0]:.6g} to {frequencies[-1]:.6g} Hz "
                          f"and don't cover {low:.6g} to {high:.6g} Hz")
     return (frequencies >= low - slack) & (frequencies <= high + slack)
+
+
+def in_band(network, band):
+    """Mask of the points of network within band."""
+    return band_mask(network.f, band, network.name)
 
 
 def at_frequency(network, values, frequency=CENTRE):

@@ -14,7 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from mirga import ngspice
-from mirga.sparam import gain_at_db, s11_worst_db
+from mirga.noise import SOURCE_OHMS, nf_worst_db
+from mirga.sparam import flatness_db, gain_at_db, s11_worst_db
 from mirga.touchstone import (ANALYSER_IMPEDANCES, PORT_IMPEDANCES, TouchstoneError, read_measured, read_touchstone,
                               read_wrdata, write_touchstone)
 
@@ -32,6 +33,8 @@ RENORMALISE_TOLERANCE_DB = 0.001
 TRIM_SWEEP = "sp lin 3 0.99e9 1.01e9"
 HOLD_SWEEP = "sp lin 171 0.3e9 2e9"
 VECTORS = "S_1_1 S_2_1 S_1_2 S_2_2"
+NOISE_SWEEP = "noise v(rf_out) Vsource lin 171 0.3g 2g"
+NOISE_STEM = "noise_high"
 LOAD_MINUTES = 5
 RUN_MINUTES = 1
 
@@ -250,19 +253,49 @@ def control(runs, sweep):
     return "\n".join(lines + [".endc"]) + "\n"
 
 
-def deck(title, header, netlist, top, runs, sweep, impedances=PORT_IMPEDANCES):
-    source, load = impedances
-    parts = [
+DUT = "Xdut rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga"
+
+
+def circuit(title, header, netlist, top, code, low):
+    """Title, header, cells and fixture that every trim deck starts with."""
+    return [
         title,
         header.rstrip("\n"),
         f'.include "{Path(netlist).resolve()}"',
         f'.include "{Path(top).resolve()}"',
-        f".param code={PRETRIM_CODE} low=0",
+        f".param code={code} low={low}",
         f'.include "{FIXTURE}"',
+    ]
+
+
+def deck(title, header, netlist, top, runs, sweep, impedances=PORT_IMPEDANCES):
+    source, load = impedances
+    parts = circuit(title, header, netlist, top, PRETRIM_CODE, 0) + [
         f"Vin rf_in 0 dc 0 ac 1 portnum 1 z0 {source:g}",
         f"Vout rf_out 0 dc 0 portnum 2 z0 {load:g}",
-        "Xdut rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga",
+        DUT,
         control(runs, sweep).rstrip("\n"),
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def noise_deck(title, header, netlist, top, code):
+    """High-range .noise at one code, from a noiseless 50 ohm source into 100 ohm."""
+    load = PORT_IMPEDANCES[1]
+    parts = circuit(title, header, netlist, top, code, RANGES["high"]) + [
+        "Vsource source 0 dc 0 ac 1",
+        f"Rsource source rf_in {SOURCE_OHMS:g} noisy=0",
+        f"Rload rf_out 0 {load:g}",
+        DUT,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        NOISE_SWEEP,
+        "setplot noise1",
+        f"wrdata {NOISE_STEM}.txt inoise_spectrum",
+        ".endc",
         ".end",
     ]
     return "\n".join(parts) + "\n"
@@ -301,6 +334,16 @@ def simulate(folder, name, text, runs, temp, impedances=PORT_IMPEDANCES):
             write_touchstone(read_wrdata(wrdata, impedances), touchstone, version="1.0")
             networks[stem] = read_measured(touchstone)
     return networks
+
+
+def simulate_noise(folder, name, text, temp):
+    """Run one noise deck in folder and return the worst NF over the band in dB."""
+    try:
+        output, = ngspice.run(folder, name, text, [f"{NOISE_STEM}.txt"], analyses=1, temp=temp,
+                              minutes=LOAD_MINUTES + RUN_MINUTES)
+    except ngspice.SimulationError as error:
+        raise TrimError(str(error)) from None
+    return nf_worst_db(output)
 
 
 # ------------------------------------------------------------------------------
@@ -368,6 +411,11 @@ def trim(folder, header, netlist, top, temp, vdd, check_seed=False, nominal_path
     held = simulate(folder, "hold", text, runs, temp)
     gain_high, gain_low = gain_at_db(held["hold_high"]), gain_at_db(held["hold_low"])
     s11_high, s11_low = s11_worst_db(held["hold_high"]), s11_worst_db(held["hold_low"])
+    flat_high = flatness_db(held["hold_high"])
+
+    # Noise at the held high-range code
+    text = noise_deck("MIRGA high-range noise at the trimmed code", header, netlist, top, high.code)
+    nf_high = simulate_noise(folder, "noise", text, temp)
 
     # Verification sweep of every code
     runs = [(stem_of("sweep", name, code), code, low_value) for name, low_value in RANGES.items() for code in CODES]
@@ -387,6 +435,8 @@ def trim(folder, header, netlist, top, temp, vdd, check_seed=False, nominal_path
         "s11_high_trimmed_db":  s11_high,
         "s11_low_trimmed_db":   s11_low,
         "s11_trimmed_db":       max(s11_high, s11_low),
+        "flat_high_trimmed_db": flat_high,
+        "nf_high_trimmed_db":   nf_high,
         "gain_high_pretrim_db": high.measured[PRETRIM_CODE],
         "pick_error_high_db":   pick_error(gains["high"], high.code, high.target_db),
         "pick_error_low_db":    pick_error(gains["low"], low.code, low.target_db),

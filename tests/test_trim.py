@@ -6,13 +6,15 @@
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mirga import ngspice, sparam, trim
+from mirga import ngspice, noise, sparam, trim
 from mirga.touchstone import ANALYSER_IMPEDANCES, PORT_IMPEDANCES
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -322,6 +324,23 @@ def test_deck_includes_the_fixture(impedances, load):
     assert not any(line.startswith(("Vtrim", "Vsupply", "Bref")) for line in lines)
 
 
+def test_noise_deck_holds_the_code_and_a_noiseless_source():
+    text = trim.noise_deck("MIRGA noise", HEADER, "cells.spice", "mirga.spice", 10)
+    lines = text.splitlines()
+    assert lines[0] == "MIRGA noise" and lines[-1] == ".end"
+    assert ".temp -40" in lines and ".param vdd=1.71" in lines
+    parameter, include = lines.index(".param code=10 low=0"), lines.index(f'.include "{trim.FIXTURE}"')
+    assert parameter < include
+    assert "Vsource source 0 dc 0 ac 1" in lines
+    assert "Rsource source rf_in 50 noisy=0" in lines and "Rload rf_out 0 100" in lines
+    assert "Xdut rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss mirga" in lines
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert control == [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                       "noise v(rf_out) Vsource lin 171 0.3g 2g", "setplot noise1",
+                       "wrdata noise_high.txt inoise_spectrum"]
+    assert not any(line.startswith(("Vin", "Vout", "alterparam")) for line in lines)
+
+
 def test_point_header_moves_only_temperature_and_supply():
     moved = trim.point_header(HEADER, 27.0, 1.8)
     assert moved.splitlines() == [".lib /kit/models.spice tt_mm", ".option seed=120001", ".temp 27",
@@ -368,12 +387,79 @@ def test_log_errors():
 
 
 # ------------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------------
+# The case files hold F - 1 at a 290 K, 50 ohm source: f / 1 GHz (rising),
+# 2.5 - f / 1 GHz (falling), and 1.0 from 0.3 to 2 GHz with 1.5 at 1.2 GHz
+# and 20 at 0.2 and 2.1 GHz (wide).
+
+def test_noise_figure_of_known_densities():
+    unit = math.sqrt(4 * noise.BOLTZMANN * 290 * 50)
+    assert noise.noise_figure_db(unit) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert noise.noise_figure_db(math.sqrt(3) * unit) == pytest.approx(6.0206, abs=1e-4)
+    assert noise.noise_figure_db(0.0) == 0.0
+
+
+@pytest.mark.parametrize("name, worst", [
+    ("noise_rising.txt", 10 * math.log10(3.0)),
+    ("noise_falling.txt", 10 * math.log10(3.2)),
+    ("noise_wide.txt", 10 * math.log10(2.5)),
+])
+def test_noise_figure_worst_over_the_band(name, worst):
+    assert noise.nf_worst_db(CASES / name) == pytest.approx(worst, abs=1e-6)
+
+
+def test_noise_spectrum_reads_back():
+    frequencies, density = noise.read_input_noise(CASES / "noise_rising.txt")
+    assert len(frequencies) == 18 and frequencies[0] == 0.3e9 and frequencies[-1] == 2e9
+    assert noise.excess_noise(density ** 2) == pytest.approx(frequencies / 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_garbled.txt", "not a number"),
+    ("noise_cut_row.txt", "1 columns"),
+    ("noise_onoise.txt", "the header is"),
+    ("noise_no_rows.txt", "no data rows"),
+    ("noise_short.txt", "don't cover"),
+    ("absent.txt", "does not exist"),
+])
+def test_bad_noise_spectrum_fails(name, message):
+    with pytest.raises(noise.NoiseError, match=message) as caught:
+        noise.nf_worst_db(CASES / name)
+    assert name in str(caught.value)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:3] + [lines[3].replace("e-10", "e-10 1.0")] + lines[4:], "3 columns"),
+    (lambda lines: lines[:3] + [re.sub(r"\S+\s*$", "nan", lines[3])] + lines[4:], "not a finite"),
+    (lambda lines: lines[:3] + [re.sub(r"\S+\s*$", "-1e-9", lines[3])] + lines[4:], "non-negative"),
+    (lambda lines: lines[:2] + lines[3:] + lines[2:3], "rise"),
+    (lambda lines: [], "the header is 'nothing'"),
+])
+def test_edited_noise_spectrum_fails(tmp_path, edit, message):
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(edit((CASES / "noise_rising.txt").read_text().splitlines())) + "\n")
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.read_input_noise(path)
+
+
+@pytest.mark.ngspice
+def test_noise_figure_from_fresh_ngspice_run(tmp_path):
+    shutil.copy(CASES / "shunt_noise.sp", tmp_path)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "shunt_noise.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    assert noise.nf_worst_db(tmp_path / "shunt_noise.txt") == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
 # Simulation with a stand-in ngspice
 # ------------------------------------------------------------------------------
 # The stand-in reads the deck, and for each run writes the S-parameters of
 # Z = [[75, 0], [z21, 50]] ohm at the deck's port impedances. z21 = -112.5 Av
 # gives Av into 100 ohm, 14.9 - 0.33 code dB (high) or 5.6 - 0.30 code dB
-# (low), and S11 = 1/5 (-13.98 dB). MIRGA_STAND_IN sets a failure.
+# (low) at 1 GHz, tilted by 0.1 code dB (high) or 0.05 code dB (low) a GHz,
+# and S11 = 1/5 (-13.98 dB). A noise deck gets F - 1 = 0.1 code f / 1 GHz.
+# MIRGA_STAND_IN sets a failure.
 
 STAND_IN = r'''
 import os, re, sys, time
@@ -384,6 +470,21 @@ mode = os.environ.get("MIRGA_STAND_IN", "")
 if mode == "slow":
     time.sleep(30)
 temp = float(re.search(r"(?m)^\.temp (\S+)", deck).group(1)) + (58 if mode == "hot" else 0)
+
+noise = re.search(r"(?m)^noise v\(rf_out\) Vsource lin (\S+) (\S+)g (\S+)g$", deck)
+if noise:
+    code = int(re.search(r"(?m)^\.param code=(\d+) low=0$", deck).group(1))
+    output = re.search(r"(?m)^wrdata (\S+) inoise_spectrum$", deck).group(1)
+    print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
+    frequencies = np.linspace(float(noise.group(2)), float(noise.group(3)), int(noise.group(1))) * 1e9
+    density = np.sqrt(4 * 1.380649e-23 * 290 * 50 * 0.1 * code * frequencies / 1e9)
+    rows = [" frequency inoise_spectrum"] + [f" {f:.8e} {d:.8e}" for f, d in zip(frequencies, density)]
+    if mode == "noise_garbled":
+        rows[40] = rows[40].replace("e-", "x-")
+    if mode != "noise_missing":
+        open(output, "w").write("\n".join(rows) + "\n")
+    sys.exit(0)
+
 load = float(re.search(r"(?m)^Vout .* z0 (\S+)$", deck).group(1))
 points, start, stop = re.search(r"(?m)^sp lin (\S+) (\S+) (\S+)$", deck).groups()
 frequencies = np.linspace(float(start), float(stop), int(points))
@@ -392,14 +493,16 @@ for index, (code, low, name) in enumerate(runs):
     print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
     if mode == "missing" and index == len(runs) - 1:
         continue
-    gain_db = 5.6 - 0.30 * int(code) if low == "1" else 14.9 - 0.33 * int(code)
-    z = np.array([[75.0, 0.0], [-112.5 * 10 ** (gain_db / 20), 50.0]])
+    level_db, tilt_db = (5.6 - 0.30 * int(code), 0.05 * int(code)) if low == "1" else (14.9 - 0.33 * int(code),
+                                                                                       0.1 * int(code))
     reference = np.diag([50.0, load])
     root = np.diag(np.sqrt([50.0, load]))
-    s = np.linalg.inv(root) @ (z - reference) @ np.linalg.inv(z + reference) @ root
     names = ["frequency"] + [vector for vector in ("S_1_1", "S_2_1", "S_1_2", "S_2_2") for _ in "ri"]
     rows = [" ".join(names)]
     for frequency in frequencies:
+        gain_db = level_db + tilt_db * (frequency / 1e9 - 1)
+        z = np.array([[75.0, 0.0], [-112.5 * 10 ** (gain_db / 20), 50.0]])
+        s = np.linalg.inv(root) @ (z - reference) @ np.linalg.inv(z + reference) @ root
         values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
         rows.append(" ".join([f"{frequency:.8e}"] + [f"{part:.12e}" for value in values
                                                      for part in (value.real, value.imag)]))
@@ -473,13 +576,17 @@ def figures_of(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
-def test_trim_command_with_stand_in(stand_in, monkeypatch, capsys):
-    (stand_in / "header.spice").write_text(HEADER)
-    (stand_in / "cells.spice").write_text(".subckt mirga_core\n.ends\n")
-    for name, value in (("SIGNOFF_DIR", stand_in), ("SIGNOFF_HEADER", stand_in / "header.spice"),
-                        ("SIGNOFF_NETLIST", stand_in / "cells.spice"), ("SIGNOFF_VDD", "1.71"),
+def bench_point(folder, monkeypatch):
+    (folder / "header.spice").write_text(HEADER)
+    (folder / "cells.spice").write_text(".subckt mirga_core\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", folder / "header.spice"),
+                        ("SIGNOFF_NETLIST", folder / "cells.spice"), ("SIGNOFF_VDD", "1.71"),
                         ("SIGNOFF_TEMP", "-40")):
         monkeypatch.setenv(name, str(value))
+
+
+def test_trim_command_with_stand_in(stand_in, monkeypatch, capsys):
+    bench_point(stand_in, monkeypatch)
     assert trim.main(["--nominal", str(CASES / "nominal_linear.csv")]) == 0
     figures = figures_of(capsys.readouterr().out)
 
@@ -491,20 +598,38 @@ def test_trim_command_with_stand_in(stand_in, monkeypatch, capsys):
     assert figures["cover_high_db"] == pytest.approx(min(12.0 - 9.95, 14.9 - 12.0), abs=1e-6)
     assert figures["cover_low_db"] == pytest.approx(min(2.93 - 1.1, 5.6 - 2.93), abs=1e-6)
     assert figures["s11_trimmed_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+
+    # High code 9 tilts 0.9 dB a GHz, worst at 2 GHz, and its F - 1 reaches 1.8 there
+    assert figures["flat_high_trimmed_db"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["nf_high_trimmed_db"] == pytest.approx(10 * math.log10(2.8), abs=1e-6)
     assert figures["pick_error_high_db"] == figures["pick_error_low_db"] == 0
     assert (figures["measurements_high"], figures["measurements_low"]) == (2, 2)
     assert figures["measure_vs_sweep_db"] < 1e-6
 
     # Decks and files
     assert sorted(path.name for path in stand_in.glob("*.sp")) == ["hold.sp", "measure1.sp", "measure2.sp",
-                                                                   "sweep.sp"]
+                                                                   "noise.sp", "sweep.sp"]
     assert "portnum 2 z0 50" in (stand_in / "measure2.sp").read_text()
     assert "portnum 2 z0 100" in (stand_in / "sweep.sp").read_text()
     assert ".temp -40" in (stand_in / "hold.sp").read_text() and ".temp 27" in (stand_in / "sweep.sp").read_text()
+    noise_lines = (stand_in / "noise.sp").read_text().splitlines()
+    assert ".temp -40" in noise_lines and ".param vdd=1.71" in noise_lines and ".param code=9 low=0" in noise_lines
     table = (stand_in / "trim_gains.csv").read_text().splitlines()
     assert table[0] == "code,gain_high_db,gain_low_db" and len(table) == 17
     assert (stand_in / "trim_measurements.csv").read_text().splitlines()[1:] == [
         "measure1,high,8,12.2600", "measure1,low,8,3.2000", "measure2,high,9,11.9300", "measure2,low,9,2.9000"]
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("noise_garbled", "noise_high.txt:41: .* not a number"),
+    ("noise_missing", "wrote no noise_high.txt"),
+])
+def test_trim_command_with_bad_noise_output_fails(stand_in, monkeypatch, capsys, mode, message):
+    bench_point(stand_in, monkeypatch)
+    monkeypatch.setenv("MIRGA_STAND_IN", mode)
+    assert trim.main(["--nominal", str(CASES / "nominal_linear.csv")]) == 1
+    output = capsys.readouterr()
+    assert re.search(message, output.err) and output.out == ""
 
 
 def test_trim_command_without_environment_fails(monkeypatch, capsys):

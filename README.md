@@ -71,6 +71,8 @@ tt.
 | iip3_low (model) | at least -5 dBm | -3.21 dBm | ss, -40 C, 1.71 V | -3.21 to 1.64 dBm | met |
 | model_agreement (model) | at most 0.3 dB | 0.051 dB | ff, 85 C, 1.71 V | 0.012 to 0.051 dB | met |
 | s11_trimmed (project) | at most -8 dB | -7.70 dB | ff, 85 C, 1.71 V | -10.50 to -7.70 dB | pending |
+| flatness_trimmed (project) | at most 1.5 dB | 2.09 dB | ff, -40 C, 1.71 V | 0.60 to 2.09 dB | pending |
+| nf_trimmed (project) | at most 5 dB | 5.30 dB | ss, 85 C, 1.71 V | 3.46 to 5.30 dB | pending |
 | resistor_noise (project) | 0.9 to 1.1 | 1.000 | tt | | met |
 | settle_power_up (project) | at most 1 us | 1.35 us | ss, -40 C, 1.71 V | 0.90 to 1.35 us | pending |
 | settle_range (project) | at most 1 us | 0.88 us | ss, 85 C, 1.89 V | 0.47 to 0.88 us | met |
