@@ -24,7 +24,8 @@ GROUPS = (
     ("m1",       r"^xdut\.xcore\.xlna\.xm1[ab]$"),
     ("array",    r"^xdut\.xcore\.xtrim\."),
     ("follower", r"^xdut\.xcore\.xbuffer\.xm[fs]$"),
-    ("load",     r"^xdut\.xcore\.xlna\.xrl(\.|$)"),
+    ("load",     r"^xdut\.xcore\.xlna\.xrl\d*(\.|$)"),
+    ("bleed",    r"^xdut\.xcore\.xlna\.xmbleed$"),
     ("other",    r"."),
 )
 
@@ -174,6 +175,8 @@ def extracted_group(nets, model):
     """Group of one device of the extracted core, from its nets."""
     if "fet_" in model:
         drain, gate, source = nets[:3]
+        if "pfet" in model and {drain, source} == {"drain", "vdd"}:
+            return "bleed"
         if gate == "xlna_gate" and "src" in (drain, source):
             return "m1"
         if gate in TRIM_BITS:

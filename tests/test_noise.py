@@ -128,3 +128,26 @@ def test_extracted_device_missing_from_netlist_fails(tmp_path):
     core = noise.core_devices(netlist)
     with pytest.raises(noise.NoiseError, match="x2 is not a device"):
         noise.budget(noise.read_budget(write(tmp_path / "budget.txt", EXTRACTED_BUDGET)), 1e6, core)
+
+
+@pytest.mark.parametrize("instance, group", [
+    ("xdut.xcore.xlna.xrl", "load"),
+    ("xdut.xcore.xlna.xrl2", "load"),
+    ("xdut.xcore.xlna.xrl1.xr0", "load"),
+    ("xdut.xcore.xlna.xrlow", "other"),
+    ("xdut.xcore.xlna.xmbleed", "bleed"),
+    ("xdut.xcore.xlna.xmbleed_off", "other"),
+    ("xdut.xcore.xlna.xm1b", "m1"),
+])
+def test_schematic_devices_grouped_by_name(instance, group):
+    assert noise.group_of(instance) == group
+
+
+@pytest.mark.parametrize("nets, model, group", [
+    (("drain", "xlna_bleed_gate", "vdd", "vdd"), "sky130_fd_pr__pfet_01v8", "bleed"),
+    (("vdd", "xlna_bleed_gate", "drain", "vdd"), "sky130_fd_pr__pfet_01v8", "bleed"),
+    (("drain", "xlna_vcas", "mid", "vss"), "sky130_fd_pr__nfet_01v8", "other"),
+    (("vdd", "drain", "vss"), "sky130_fd_pr__res_high_po_5p73", "load"),
+])
+def test_extracted_bleed_and_load_grouped_by_nets(nets, model, group):
+    assert noise.extracted_group(nets, model) == group
