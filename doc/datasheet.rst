@@ -649,11 +649,10 @@ it out of the extracted netlist, so no figure of this datasheet includes it.
 Two stretch rows miss and gate nothing, s11_low_stretch at -8.96 dB and
 nf_high_stretch at 5.87 dB.
 
-A change that closes nf_high and s11_trimmed in scratch runs is described in
-*MIRGA design review record* (section 5). It doubles the M1 current at the same
-density and adds a drain shunt on the same trim bits, which holds Rin over
-the codes. It is not built, because the record lists six cases that it must
-answer first.
+The second design, which answers nf_high, flatness_trimmed and nf_trimmed
+on its schematic, is described in *MIRGA design review record* (sections 6
+and 7). It is a schematic with estimated loads, run by `make second`, and
+it is not drawn. No figure of this datasheet comes from it.
 
 Three runs stay outside CI as make targets, and their results are recorded
 in *MIRGA crossed corners and large signals*. `make crossing` runs the

@@ -341,3 +341,169 @@ at codes 0, 8 and 15, 0.05 to 0.085 of F - 1 from the shunt array, the
 shunt switches over a 0.3 V swing, the new held node within 6 mV of 0.5 V
 at 1 us, and about 760 CPU seconds more for separate code 0 and code 15
 sweeps.
+
+6 Cases from the review of the drawn core
+=========================================
+
+The drawn and extracted first design was reviewed against the
+specification at the codes that the trim picks, and its ground return,
+settling reference, pass device, package and well junction were worked
+through. The table lists each case with the run that covers it. "Second
+design" figures come from `make second`, the schematic of spice/second with
+estimated plate and wire loads at every corner and row point without
+mismatch. They are not extracted figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - nf_high at code 8 reads 5.87 dB at ff, 85 C, 1.71 V and 4.16 dB at
+       tt, 27 C. F - 1 at 1 GHz there is 2.45, with M1 at 1.32.
+     - serious
+     - The second design: M1 at 840 um and about 9 mA, the drain-shunt
+       trim, a PMOS bleed under a larger RL and a wider follower.
+     - nf_high in CI, pending at 5.87 dB on the drawn first design. The
+       second design reads 4.77 dB at worst (ff, 85 C, 1.71 V) and 3.73 dB
+       at tt, 27 C, 1.8 V in `make second`.
+   * - W2
+     - A slow part trims to code 10, where NF is 5.30 dB at ss, 85 C,
+       1.71 V. Code 8 passes there only because it is not the part's code.
+     - serious
+     - The trim bench runs .noise at the picked high-range code, and the
+       project row nf_trimmed holds it at 5 dB.
+     - nf_trimmed in CI, pending at 5.30 dB on the first design. The
+       second design reads 4.36 dB at worst, at ff's code 2.
+   * - W3
+     - A fast part at code 3 tilts by 2.00 dB from 1 to 2 GHz at ff, 85 C,
+       1.71 V, and S11 is -7.70 dB there.
+     - serious
+     - The trim bench measures flatness at the picked code, and the
+       project row flatness_trimmed holds it at 1.5 dB. The matched trim
+       of the second design holds Rin over the codes.
+     - flatness_trimmed in CI, pending at 2.09 dB on the first design. The
+       second design reads 0.86 dB at worst, and s11_trimmed -8.64 dB.
+   * - W4
+     - The LNA's rings, plates and switch bodies return to vss through one
+       1.2 um met2 track of about 34 ohm. With 34 ohm in that path S11 at
+       code 8 moved from -12.19 to -9.49 dB at ss, 85 C, 1.71 V.
+     - serious
+     - A ground mesh with ties on every side of the rings, and a layout
+       script that prints the worst ring-to-pin resistance from the drawn
+       metal, held under 1 ohm by a test.
+     - Not built. It comes with the redraw of the second design, and the
+       pending list holds it as ground-mesh.
+   * - W6
+     - In the high range at ss, -40 C, 1.71 V the M2b gate pass has |Vgs|
+       of 1.026 V against |Vth| of 1.090 V with its body at vdd, so gate_b
+       hangs on about 5 kohm.
+     - minor
+     - The second design puts the pass in its own n-well tied to vcas.
+     - Operating point of the second design at ss, -40 C, 1.71 V: |Vgs|
+       1.103 V against |Vth| 0.985 V, 2.2 mS (about 470 ohm). At ss, 85 C,
+       1.71 V it is 6.3 mS.
+   * - W8
+     - Thin margins on the first design: gain_high_trimmed 0.08 dB,
+       step_trimmed 0.05 dB, function 0.24 dB, flatness_high 0.28 dB.
+     - minor
+     - Size the second design for 0.25 dB or more inside each window.
+     - The second design in `make second`: gain_high_trimmed 11.37 to
+       12.52 dB (0.37 dB margin), step_trimmed 8.89 to 9.08 dB (0.39 dB),
+       function 2.59 dB (0.41 dB), flatness_high 1.17 dB (0.33 dB).
+
+7 Answers to the review of the second design
+============================================
+
+The review of the second design (F1 to F4 of the plan's review) asked for
+runs before the arrays are drawn. The second design was built as a
+schematic in spice/second and run with `make second`, plus single sparam
+runs at codes 0 and 15. The table gives each answer. F1 and F3 are still
+open on the schematic, so the arrays are not drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Case and what the runs showed
+     - Severity
+     - Fix built
+     - State
+   * - F1
+     - Noise budget rebuilt from measured cuts with the plates estimated.
+       At ff, 85 C, 1.71 V, code 8, nf_high is 4.77 dB, and F - 1 at 1 GHz
+       is 1.52: M1 0.68, trim array 0.32, follower and sink 0.18, and RL,
+       bleed and the rest 0.33. Extraction cost the first core 0.2 to
+       0.3 dB, so the drawn figure would be near 5.0 dB.
+     - serious
+     - None beyond F2. An earlier cut with RL of 75 ohm, no bleed and
+       other trim lengths read 4.66 dB at the same point, so the bleed and
+       its larger RL cost about 0.1 dB.
+     - Open. The margin is 0.23 dB on the schematic against the 0.3 dB
+       asked, before extraction.
+   * - F2
+     - Code 0 at ff with low R, 27 C, 1.8 V read 11.49 dB with RL of
+       75 ohm, against 12.45 dB needed. A feedback base of about 600 and
+       800 ohm instead of 450 ohm added 0.3 and 0.6 dB at code 0 and cost
+       about 1 and 2 dB of S11 at codes 0 and 8, because gm RL caps the
+       gain.
+     - serious
+     - A PMOS bleed carrying 35 to 40 % of M1's current under RL of
+       117 ohm, off in the low range; shunt units of 2.4 um; a range
+       shunt for the low range.
+     - Closed on the schematic: trim_cover_high 0.68 dB (ss) and 0.88 dB
+       (ff), so code 0 reaches 12.88 dB at ff. trim_cover_low is 0.20 dB
+       at ss, under the 0.3 dB aimed at.
+   * - F3
+     - S11 of the second design: -8.07 dB at code 8 (ss, 85 C, 1.71 V),
+       and at code 0 -6.19 dB (ss, 85 C), -7.21 dB (tt) and -8.00 dB (ff,
+       -40 C). Code 15 reads -9.50 to -10.79 dB in the high range and
+       -8.34 to -9.10 dB in the low range. The trim picks codes 2 and 1
+       at ff, and s11_trimmed reads -8.64 dB at worst over the corners.
+     - serious
+     - Lg 2.4 nH, retuned with the bleed.
+     - Open. Code 8 and code 0 miss -9 dB before extraction.
+   * - D1
+     - The drop on RL. With the bleed the drain sits at 0.93 V at ss, 85 C,
+       1.71 V in the tran bench (0.96 V at the operating point), and M2b
+       keeps 0.64 V of Vds.
+     - serious
+     - The bleed.
+     - Closed on the schematic.
+   * - D2
+     - Off switches at the far end. The shunt switches sit at the held
+       end of their strips.
+     - serious
+     - As built.
+     - The sparam runs at codes 0, 8 and 15 of F3.
+   * - D3
+     - Low-frequency reactance at code 15. Flatness at code 15 is 0.78 to
+       1.56 dB (ff, -40 C, 1.71 V), and 0.86 dB at worst at the codes that
+       the trim picks.
+     - serious
+     - Cfd and Cfg of 19.8 pF, a shunt bypass of 36 pF.
+     - Open at ff's code 15, which no part picks.
+   * - D4
+     - The range step. The larger RL raised the low range's gain and gave a
+       7.3 dB step at tt. Rlow and its switch moved it by under 1 dB.
+     - serious
+     - A range shunt from the drain to the held node in the low range.
+     - Closed on the schematic: step_trimmed 8.89 to 9.08 dB.
+   * - D5
+     - The dB centre of the code. Equal conductance steps cannot put code 8
+       at the dB centre of codes 0 and 15, since (G0 + 8g)^2 = G0 (G0 + 15g)
+       has no solution with g above 0.
+     - serious
+     - The trim picks codes 8 (tt), 12 (ss) and 2 (ff) in the high range.
+     - Accepted. The high range's covers are 0.68 and 0.88 dB.
+   * - D6
+     - Drain capacitance with the bleed (300 um PMOS). Flatness at code 0
+       is 0.75 dB at ff and 1.77 dB at tt, 2.67 dB at ss, 85 C.
+     - minor
+     - None yet.
+     - Open at code 0 outside ff, which only fast parts pick.

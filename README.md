@@ -109,12 +109,17 @@ the extracted core, which reads -11.82 dB at worst. Its planted fault
 trim_unit_wrong_bit draws one unit of bit 1 on the bit 2 line, and LVS
 must catch it.
 
-A change that closes nf_high and s11_trimmed in scratch runs (twice the M1
-current and a drain shunt on the trim bits) is described in doc/attempts/
-and reviewed in doc/design_review.rst, section 5. It is not built, because
-the review found six cases that it must answer first. The crossing,
-large-signal and two-tone runs are make targets outside CI, and their
-results are in doc/crossing.md.
+The second design lives beside the first as schematics in spice/second,
+with estimated plate and wire loads, and `make second` runs it at every
+corner and row point (benches/second.toml, outside CI). It doubles M1's
+current at 840 um, trims the feedback and a drain shunt on the same bits,
+filters the control lines inside the core, and adds a PMOS bleed under a
+larger RL so that the top code keeps its reach. On the schematic its
+nf_high reads 4.77 dB at worst, and the picked codes read at most 4.36 dB,
+0.86 dB of flatness and -8.64 dB of S11. It is not drawn, because two of
+the cases in doc/design_review.rst (sections 6 and 7) are still open on it.
+The crossing, large-signal and two-tone runs are make targets outside CI,
+and their results are in doc/crossing.md.
 
 ## 3 Layout
 

@@ -140,3 +140,48 @@ where code 7 lay 0.12 dB from it.
 
 Fix: a pick that is the only code measured so far has its neighbour on the
 target's side measured, so every range takes 2 or 3 measurements.
+
+## 13. The matched trim could not reach 12 dB at a fast part's code 0
+
+With the drain-shunt trim and RL of 75 ohm, code 0 of the high range read
+11.49 dB at ff with low R, 27 C and 1.8 V, 0.96 dB short of the 12.45 dB
+that the trim's cover needs. A larger feedback base bought 0.6 dB at most
+and cost up to 2 dB of S11, because the gain of a matched code 0 is capped
+by gm RL, which the drop on RL limits.
+
+Fix: a PMOS bleed from vdd to the drain carries 35 to 40 % of M1's current,
+so RL rose to 117 ohm at about the same drop. Code 0 then reads 12.88 dB
+there, with shunt units shortened to 2.4 um to keep code 15 of a slow part
+at 11.32 dB.
+
+## 14. The bleed starved M1a in the low range
+
+The first bleed was biased for the high range and stayed on in the low
+range, where M1a alone carries 2.8 mA. The low range's gain fell 1.2 to
+1.7 dB.
+
+Fix: an NMOS on the filtered range line lifts the bleed's gate to 0.8 to
+0.9 V below vdd in the low range, where the bleed passes at most about
+0.1 mA.
+
+## 15. The larger RL raised the low range's gain
+
+With RL at 117 ohm the low range's gain rose with gm RL, and the range step
+at tt fell to 7.3 dB. A shorter Rlow or a wider Rlow switch moved it by
+under 1 dB and cost high-range S11 through the switch's capacitance.
+
+Fix: a range shunt, a short res_high_po strip and a 120 um switch from the
+AC-coupled drain to the held shunt node, on in the low range only. The
+step reads 8.89 to 9.08 dB after trim over the corners.
+
+## 16. The doubled M1 traded the input match against flatness
+
+At 1120 um the gate node held about 2 pF (Cgs and about 0.6 pF of MIM
+plates), and Re(Zin) fell to about 23 ohm at 2 GHz. Lg of 1.4 to 1.8 nH
+held flatness within 0.7 dB but left S11 at -5.4 to -7.5 dB, and Lg of
+2.6 nH gave -9.5 dB but 2.0 dB of flatness at ff. Extra drain capacitance
+made both worse, and Ls of 0.3 nH worsened flatness.
+
+Fix: M1 at 840 um for about the same current, which helped S11 and the NF
+at 2 GHz, with Lg retuned to 2.4 nH after the bleed. S11 at code 8 still
+reaches -8.07 dB at ss, 85 C, 1.71 V (doc/design_review.rst, F3).

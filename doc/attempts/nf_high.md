@@ -35,3 +35,24 @@ s11_trimmed.md), so 3a only works with the drain shunt trim (3e). That
 change is reviewed (doc/design_review.rst, section 5) but not built, and
 3e was run without the MIM plate estimates, which cost the landed design
 0.2 to 0.3 dB. The row stays pending with the best landed figure.
+
+## Second design
+
+The second design is a schematic in spice/second with estimated plate and
+wire loads, run with benches/second.toml (`make second`). Its attempts
+follow, each the worst over the band at code 8. The first two were run
+with the noise bench at single points, the last with `make second` at
+every corner and row point.
+
+| Attempt | Change | tt, 27 C, 1.8 V | ff, 85 C, 1.71 V |
+|---|---|---|---|
+| 4a | M1 1120 um at about 10 mA, drain-shunt trim, filtered trim lines, follower 400 um | 3.99 dB | 4.95 dB |
+| 4b | 4a with M1 840 um at the same current, follower 600 um, RL 75 ohm | not run | 4.66 dB |
+| 4c | 4b with a PMOS bleed under RL of 117 ohm, range shunt, Lg 2.4 nH | 3.73 dB | 4.77 dB |
+
+Attempt 4b met the noise target but not the trim's reach at ff's code 0
+(11.49 dB against 12.45 dB, doc/design_review.rst, F2). Attempt 4c meets
+both on the schematic, with nf_high at 4.77 dB and the NF at the picked
+codes at 4.36 dB at worst. The first core cost 0.2 to 0.3 dB from plates
+and extraction, which puts the drawn second design near 5.0 dB, so it is
+not yet drawn. The row stays pending with the first design's drawn figure.
