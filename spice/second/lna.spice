@@ -63,20 +63,20 @@ XCsel   gate_b vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------
-* RL 117 ohm in two strips, 0.67 V drop at tt, where the bleed leaves it
-* 5.6 of M1's 9.2 mA. gm RL, not Rf, caps the gain of code 0.
-XRL1    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.9
-XRL2    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.9
+* RL 107 ohm in two strips, 0.61 V drop at tt, where the bleed leaves it
+* 5.7 of M1's 11.4 mA. gm RL, not Rf, caps the gain of code 0.
+XRL1    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.5
+XRL2    vdd   drain  vss sky130_fd_pr__res_high_po_5p73 l=2.5
 
 * ------------------------------------------------------------------------
 * Bleed
 * ------------------------------------------------------------------------
-* The bleed carries 35 to 40 % of M1's high-range current as 100 times the
+* The bleed carries about half of M1's high-range current as 60 times the
 * bias block's diode. Its gate line is filtered to 2.2 MHz, so the diode's
 * noise is not copied into the drain.
 XMbleed     drain      bleed_gate vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=300 nf=60
 + ad=43.5  as=44.95 pd=317.4  ps=328
-XRbleed     vbleed     bleed_gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+XRbleed     vbleed     bleed_gate vss sky130_fd_pr__res_high_po_0p35 l=19.1
 XCbleed1    bleed_gate vdd        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbleed2    bleed_gate vdd        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Bleed off in the low range, where M1a alone carries 2.8 mA. The pull-up
@@ -112,14 +112,15 @@ XCfg8   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg9   gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg10  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfg11  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Rlow about 210 ohm with its switch, in parallel with the array
-XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po_2p85 l=1.6
+* Rlow and its switch, in parallel with the array. The 5.73 um strip keeps
+* its head resistance low.
+XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po_5p73 l=2.4
 XMlow   low_mid range    feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
 + ad=7.25  as=8.7   pd=52.9   ps=63.48
 * Range shunt, a short strip and its switch from the drain to the held
 * shunt node. It lowers the low range's gain, which the larger RL raised,
 * while Rin stays matched.
-XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.15
+XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.3
 XMshunt_low shunt_mid      range     shunt vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
 + ad=17.4  as=18.85 pd=126.96 ps=137.54
 

@@ -11,8 +11,8 @@
 Xcore   in src rf_out low_gain trim0 trim1 trim2 trim3
 + vgate vcas vcm vfollow vsink vbleed vdd vss mirga_core
 Xbias   iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss mirga_bias
-* Lg 2.4 nH, tuned with the estimated plates at the gate
-Xlg     rf_in in  coil inductance=2.4n
+* Lg 2.8 nH, tuned with the estimated plates at the gate
+Xlg     rf_in in  coil inductance=2.8n
 * Ls 0.45 nH to the package ground
 Xls     src   vss coil inductance=0.45n
 .ends mirga

@@ -25,7 +25,7 @@ XMswitch switch_end bit  inner vss sky130_fd_pr__nfet_01v8 l=0.15 w={switch_widt
 * together, so the gain falls while Rin stays near 50 ohm.
 .subckt trim_pair drain_end gate_end shunt bit vss
 Xfeedback drain_end gate_end bit vss trim_unit length=38 switch_width=4.5
-Xshunt    drain_end shunt    bit vss trim_unit length=2.4 switch_width=18
+Xshunt    drain_end shunt    bit vss trim_unit length=1.8 switch_width=18
 .ends trim_pair
 
 * ------------------------------------------------------------------------
@@ -35,7 +35,7 @@ Xshunt    drain_end shunt    bit vss trim_unit length=2.4 switch_width=18
 
 * Strip sizes
 .param base_width  = 1
-.param base_length = 5.6
+.param base_length = 5.0
 .param hold_width  = 1
 .param hold_length = 9.6
 
