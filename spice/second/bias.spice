@@ -42,7 +42,7 @@ xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l
 * impedance is about 1.8 kohm, and whatever it supplies comes out of the
 * replica's current.
 
-xr_shift   vcas        vgate      vss              sky130_fd_pr__res_high_po   w=1     l=2.4                                                  $ 1.15 kohm
+xr_shift   vcas        vgate      vss              sky130_fd_pr__res_high_po   w=1     l=2.4                                                  $ 1.1 kohm
 xr2a       vgate       vcas       junction_a  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M2a / 32
 xr2b       vgate       vcas       junction_b  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
 xr2c       vgate       cascode_c  junction_c  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
