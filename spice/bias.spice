@@ -1,9 +1,9 @@
 * ==========================================================================
 * bias.spice
-* Reference mirror and bias levels of MIRGA
+* Reference mirror and bias levels
 * ==========================================================================
 
-.subckt mirga_bias iref low_gain vgate vcas vcm vfollow vsink vdd vss
+.subckt mirga_bias iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss
 
 * --------------------------------------------------------------------------
 * Reference and PMOS mirror
@@ -18,9 +18,14 @@ xref       iref        iref       vss         vss  sky130_fd_pr__nfet_01v8     l
 xr_sink    iref        vsink      vss              sky130_fd_pr__res_high_po   w=0.35  l=19.1                                                 $ 20 kohm, 40 ns with 2 pF
 xmirror    pbias       iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=3.33  nf=1   ad=0.966  as=0.966  pd=7.24   ps=7.24   $ copy of xref
 
+* Bleed reference, 111 uA into one 5 um finger of the bleed's length and
+* width, 1/60 of the bleed, so both sit in the same model bin.
+xmirror_bleed vbleed   iref       vss         vss  sky130_fd_pr__nfet_01v8     l=0.5   w=3.7   nf=1   ad=1.073  as=1.073  pd=7.98   ps=7.98   $ 1.11 of xref
+xp_bleed   vbleed      vbleed     vdd         vdd  sky130_fd_pr__pfet_01v8     l=0.35  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ bleed / 60
+
 * PMOS units of 10 um at 10 uA
 xp_ref     pbias       pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=100   nf=10  ad=29     as=29     pd=105.8  ps=125.8  $ 10 units
-xp_rep     vcas        pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=180   nf=18  ad=52.2   as=52.2   pd=200.2  ps=200.2  $ 18 units
+xp_rep     vcas        pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=300   nf=30  ad=87     as=87     pd=333.5  ps=333.5  $ 30 units
 xp_fol     vfollow     pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=150   nf=15  ad=43.5   as=43.5   pd=168.7  ps=168.7  $ 15 units
 xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l=1     w=40    nf=4   ad=11.6   as=11.6   pd=42.32  ps=62.32  $ 4 units
 
@@ -29,17 +34,15 @@ xp_cm      cm_drive    pbias      vdd         vdd  sky130_fd_pr__pfet_01v8     l
 * --------------------------------------------------------------------------
 * Sections keep the 5 um fingers of the core, because narrower fingers miss
 * its current density by up to 60 % at the cold corners. In the high range
-* all four fingers carry the 180 uA, which gives 4.8 mA in M1 (112 fingers).
-* In the low range section c is turned off through its cascode, so a and b
-* carry it at twice the density and M1a alone draws about 2.8 mA. A ratio
-* of two, not four, keeps M1a near the high range's gm/Id, so both ranges
-* drift alike over temperature and the range step stays flat.
+* all four fingers carry the 300 uA, which gives 11.4 mA in M1 (168 fingers)
+* at tt. In the low range section c is turned off through its cascode, so a
+* and b carry it at twice the density and M1a alone draws about 6.7 mA.
 * The resistor lifts vcas above vgate by about 0.3 V, which puts the M1
 * drain near 0.27 V. Note that vcas must carry no DC current. Its source
 * impedance is about 1.8 kohm, and whatever it supplies comes out of the
 * replica's current.
 
-xr_shift   vcas        vgate      vss              sky130_fd_pr__res_high_po   w=1     l=3.0                                                  $ 1.35 kohm
+xr_shift   vcas        vgate      vss              sky130_fd_pr__res_high_po   w=1     l=2.4                                                  $ 1.1 kohm
 xr2a       vgate       vcas       junction_a  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ M2a / 32
 xr2b       vgate       vcas       junction_b  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
 xr2c       vgate       cascode_c  junction_c  vss  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58
@@ -62,7 +65,7 @@ xcas_off   cascode_c   low_gain   vss         vss  sky130_fd_pr__nfet_01v8     l
 * leaves saturation there and delivers about 10 % less, which lowers the
 * follower source by about 50 mV, still 0.23 V above the sink's Vdsat.
 
-xrep_fol   vfollow     vfollow    follow_tap  follow_tap  sky130_fd_pr__nfet_01v8     l=0.15  w=5     nf=1   ad=1.45   as=1.45   pd=10.58  ps=10.58  $ Mf / 40
+xrep_fol   vfollow     vfollow    follow_tap  follow_tap  sky130_fd_pr__nfet_01v8     l=0.15  w=15    nf=3   ad=2.9    as=2.9    pd=21.16  ps=21.16  $ Mf / 40
 xr_tap     follow_tap  vss        vss              sky130_fd_pr__res_high_po   w=1     l=9.1                                                  $ 3.33 kohm
 
 * --------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 * ==========================================================================
 * buffer.spice
-* Source follower into the 100 ohm load
+* Source follower into 100 ohm
 * ==========================================================================
 
 .subckt buffer drain rf_out vfollow vsink vdd vss
@@ -19,10 +19,11 @@ XRfg    follow_gate vfollow vss sky130_fd_pr__res_high_po_1p41 l=42.75
 * ------------------------------------------------------------------------
 * Follower and sink
 * ------------------------------------------------------------------------
-* Mf at 6 mA, gm near 60 mS into 100 ohm. Its p-well sits in a deep
-* n-well, tied to the source, which removes the body factor from Af.
-XMf     vdd   follow_gate follow_source follow_source sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40
-+ ad=29    as=30.45 pd=211.6  ps=222.18
+* Mf at 6 mA and 10 uA/um, gm near 100 mS into 100 ohm. Its p-well sits
+* in a deep n-well, tied to the source, which removes the body factor
+* from Af.
+XMf     vdd   follow_gate follow_source follow_source sky130_fd_pr__nfet_01v8 l=0.15 w=600 nf=120
++ ad=87    as=88.45 pd=634.8  ps=645.38
 * Ms long, so its noise current stays small
 XMs     follow_source vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=200 nf=40
 + ad=29    as=30.45 pd=211.6  ps=222.18

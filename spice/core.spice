@@ -1,6 +1,6 @@
 * ==========================================================================
 * core.spice
-* MIRGA core: LNA, trim array and buffer
+* Core: LNA, trim arrays and buffer
 * ==========================================================================
 
 .include lna.spice
@@ -8,9 +8,9 @@
 .include buffer.spice
 
 .subckt mirga_core in src rf_out low_gain trim0 trim1 trim2 trim3
-+ vgate vcas vcm vfollow vsink vdd vss
-Xlna    in src drain feedback_drain feedback_gate low_gain vgate vcas vdd vss lna
-Xtrim   feedback_drain feedback_gate vcm trim0 trim1 trim2 trim3 vss trim_array
++ vgate vcas vcm vfollow vsink vbleed vdd vss
+Xlna    in src drain feedback_drain feedback_gate shunt low_gain vgate vcas vbleed vdd vss lna
+Xtrim   feedback_drain feedback_gate shunt vcm trim0 trim1 trim2 trim3 vss trim_array
 Xbuffer drain rf_out vfollow vsink vdd vss buffer
 XCvcm   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends mirga_core
