@@ -107,8 +107,8 @@ def core_deck(header, netlist, source_ohms):
     lines = [
         heading("MIRGA core at its pins, for the model", header, netlist),
         "Xcore    in source_pin rf_out low_gain trim0 trim1 trim2 trim3",
-        "+ vgate_core vcas vcm vfollow vsink_core core_supply vss mirga_core",
-        "Xbias    iref low_gain vgate vcas vcm vfollow vsink vdd vss mirga_bias",
+        "+ vgate_core vcas vcm vfollow vsink_core vbleed core_supply vss mirga_core",
+        "Xbias    iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss mirga_bias",
         "Vgate_step   vgate_core vgate dc 0",
         "Vsink_step   vsink_core vsink dc 0",
         "Vcore_supply vdd core_supply dc 0",
@@ -156,8 +156,8 @@ def core_noise_deck(header, netlist, source_ohms):
     lines = [
         heading("MIRGA core output noise, for the model", header, netlist),
         "Xcore    in source_pin rf_out low_gain trim0 trim1 trim2 trim3",
-        "+ vgate vcas vcm vfollow vsink vdd vss mirga_core",
-        "Xbias    iref low_gain vgate vcas vcm vfollow vsink vdd vss mirga_bias",
+        "+ vgate vcas vcm vfollow vsink vbleed vdd vss mirga_core",
+        "Xbias    iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss mirga_bias",
         f"Rsource_pin source_pin 0 {source_ohms:.6g} noisy=0",
         "Vdrive   drive 0 dc 0 ac 1",
         "Rdrive   drive in 50 noisy=0",

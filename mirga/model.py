@@ -39,42 +39,45 @@ class ModelError(RuntimeError):
 # same in both ranges, the others are fitted to each range on its own.
 
 SHARED = {
-    "c_in":              42e-12,
+    "c_in":              31e-12,
     "c_in_bottom":       0.6e-12,
     "g_gate_bias":       1 / 2000,
-    "g_load":            1 / 150,
-    "c_feedback_drain":  11e-12,
+    "g_load":            1 / 107,
+    "c_feedback_drain":  20e-12,
     "c_fd_shunt":        0.5e-12,
     "g_hold":            1 / 3500,
     "c_off":             20e-15,
     "c_on":              25e-15,
-    "g_unit":            0.19e-3,
+    "g_unit":            0.077e-3,
+    "g_shunt_unit":      0.9e-3,
+    "c_shunt_off":       40e-15,
     "c_unit":            3e-15,
     "c_fg_shunt":        0.5e-12,
     "c_couple":          3.8e-12,
     "g_follower_bias":   1e-4,
     "c_follower_gate":   50e-15,
     "c_gs_follower":     0.2e-12,
-    "gm_follower":       50e-3,
+    "gm_follower":       90e-3,
     "g_sink":            1e-3,
     "c_follower_source": 0.5e-12,
     "r_follower_source": 20.0,
-    "c_out":             32e-12,
+    "c_out":             31e-12,
 }
 
 # Starting values of each range: high, low
 RANGE_START = {
-    "gm":          (60e-3,     25e-3),
+    "gm":          (140e-3,    60e-3),
     "gmb":         (12e-3,     5e-3),
     "g_ds":        (0.2e-3,    0.1e-3),
-    "c_gs":        (0.7e-12,   0.25e-12),
+    "c_gs":        (1.2e-12,   0.35e-12),
     "c_gd":        (0.15e-12,  0.05e-12),
     "c_gate":      (0.1e-12,   0.1e-12),
     "c_source":    (0.5e-12,   0.5e-12),
-    "gm_cascode":  (60e-3,     25e-3),
+    "gm_cascode":  (140e-3,    60e-3),
     "c_cascode":   (1e-12,     0.5e-12),
     "c_drain":     (0.2e-12,   0.2e-12),
-    "g_base":      (1 / 900,   1 / 900 + 1 / 350),
+    "g_base":      (1 / 540,   1 / 540 + 1 / 250),
+    "g_range":     (1e-5,      1 / 160),
     "c_base":      (20e-15,    20e-15),
     "r_gate":      (100.0,     100.0),
     "r_source":    (50.0,      50.0),
@@ -124,10 +127,10 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-# The DC blocks are drawn from one MIM unit, 6 of them for Cfd and 11 for
+# The DC blocks are drawn from one MIM unit, 11 of them for Cfd and 11 for
 # Cfg. Their series value is all that the ports see, so the fit keeps the
 # drawn ratio and takes Cfd alone.
-FEEDBACK_DRAIN_UNITS = 6
+FEEDBACK_DRAIN_UNITS = 11
 FEEDBACK_GATE_UNITS = 11
 
 # ------------------------------------------------------------------------------
@@ -203,6 +206,12 @@ def off_units_admittance(p, code, s):
     return (CODES[-1] - code) / (1 / p["g_unit"] + 1 / (s * p["c_off"]))
 
 
+def shunt_admittance(p, code, s):
+    """Drain shunt to the bypassed node: on units, off units through their strips, and the range shunt."""
+    off = (CODES[-1] - code) / (1 / p["g_shunt_unit"] + 1 / (s * p["c_shunt_off"]))
+    return code * p["g_shunt_unit"] + off + p["g_range"]
+
+
 def core_network(p, code, omega, extra_nodes=()):
     network = Network(CORE_NODES + tuple(extra_nodes), omega)
     s = 1j * network.omega
@@ -226,7 +235,8 @@ def core_network(p, code, omega, extra_nodes=()):
     # Load and feedback
     branch("drain", None, p["g_load"] + lossy(p["c_drain"], p["r_drain"], s))
     branch("drain", "feedback_drain", s * p["c_feedback_drain"])
-    branch("feedback_drain", None, p["g_hold"] + s * p["c_fd_shunt"] + off_units_admittance(p, code, s))
+    branch("feedback_drain", None, p["g_hold"] + s * p["c_fd_shunt"] + off_units_admittance(p, code, s)
+           + shunt_admittance(p, code, s))
     branch("feedback_drain", "feedback_gate", array_admittance(p, code, s))
     branch("feedback_gate", None, p["g_hold"] + s * (p["c_fg_shunt"] + code * p["c_on"]))
     branch("feedback_gate", "gate", s * p["c_feedback_drain"] * FEEDBACK_GATE_UNITS / FEEDBACK_DRAIN_UNITS)
@@ -322,6 +332,7 @@ def noise_sources(p, code, omega, coils, kelvin, gamma, gm_sink):
         ("gate", None, thermal * p["g_gate_bias"]),
         ("drain", None, thermal * p["g_load"]),
         ("feedback_drain", "feedback_gate", thermal * (p["g_base"] + code * p["g_unit"])),
+        ("feedback_drain", None, thermal * (code * p["g_shunt_unit"] + p["g_range"])),
         ("follower_gate", None, thermal * p["g_follower_bias"]),
         ("drain", "source", thermal * gamma * p["gm"]),
         (None, "follower_source", thermal * gamma * p["gm_follower"]),

@@ -100,6 +100,12 @@ def ideal_netlist(p, code):
     for unit in range(15 - code):
         add("R", "feedback_drain", f"off{unit}", 1 / p["g_unit"])
         add("C", f"off{unit}", 0, p["c_off"])
+    if code:
+        add("R", "feedback_drain", 0, 1 / (code * p["g_shunt_unit"]))
+    for unit in range(15 - code):
+        add("R", "feedback_drain", f"shunt_off{unit}", 1 / p["g_shunt_unit"])
+        add("C", f"shunt_off{unit}", 0, p["c_shunt_off"])
+    add("R", "feedback_drain", 0, 1 / p["g_range"])
     add("R", "feedback_drain", "feedback_gate", 1 / (p["g_base"] + code * p["g_unit"]))
     add("C", "feedback_drain", "feedback_gate", p["c_base"] + code * p["c_unit"])
     add("R", "feedback_gate", 0, 1 / p["g_hold"])
@@ -319,7 +325,7 @@ def test_top_cell_without_source_coil_fails(tmp_path):
 
 def test_coils_of_the_top_cell():
     coils = model.read_coils()
-    assert coils.gate_henry == pytest.approx(2.5e-9) and coils.source_henry == pytest.approx(0.35e-9)
+    assert coils.gate_henry == pytest.approx(2.8e-9) and coils.source_henry == pytest.approx(0.45e-9)
     assert model.Coils.loss(2.5e-9) == pytest.approx(2 * math.pi * 2.5 / 8, rel=1e-12)
 
 
