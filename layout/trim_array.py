@@ -1,105 +1,188 @@
 # ==============================================================================
 # trim_array.py
-# Layout of the binary res_high_po feedback trim array
+# Layout of the feedback and drain-shunt trim arrays
 # ==============================================================================
 
+import sys
 from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
 import devices
 import shapes
-from shapes import grown, rectangle, shifted, via, wire
+from rows import fingers, gate_pads, mim_grid, mim_unit
+from shapes import boxes, grown, place, rectangle, shifted, via, wire
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# The generator's w is the width of one finger, so the schematic's total
+# widths of 4.5 and 18 um are drawn as four fingers of 1.125 and 4.5 um.
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+FEEDBACK_SWITCH = devices.Device("trim_array_feedback_switch", NFET, "w 1.125 l 0.15 nf 4")
+SHUNT_SWITCH    = devices.Device("trim_array_shunt_switch", NFET, "w 4.5 l 0.15 nf 4")
+LINE            = devices.Device("trim_array_line", "sky130_fd_pr__res_high_po_1p41", "l 21")
+MIM             = devices.Device("trim_array_mim", "sky130_fd_pr__cap_mim_m3_1", "w 30 l 30")
 
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 
-PITCH        = 3.06    # column pitch, the width of one switch with its ring
-STRIP_WIDTH  = 1.0
-HEAD         = 2.08    # contact head at each end of a strip
-UNIT_LENGTH  = 7.1
-BASE_LENGTH  = 48.1
-HOLD_LENGTH  = 9.6
+PITCH           = 3.06     # column pitch, the width of one switch with its ring
+STRIP_WIDTH     = 1.0
+HEAD            = 2.08     # contact head at each end of a strip
+FEEDBACK_LENGTH = 38.0
+SHUNT_LENGTH    = 1.8
+BASE_LENGTH     = 5.0
+HOLD_LENGTH     = 9.6
+RING_GAP        = 0.88     # from a switch ring to its strip
 
-SWITCH = devices.Device("trim_array_switch", "sky130_fd_pr__nfet_01v8", "w 4.5 l 0.15 nf 4")
-
-# Columns from left to right. The nineteen middle columns share one centroid
-# for every bit and for the base strips (B).
-ORDER = ["dummy",
-         "B", 3, 2, 3, 1, 3, "B", 2, 3, 0, 3, 2, "B", 3, 1, 3, 2, 3, "B",
-         "dummy", "hold_gate", "hold_drain"]
+# Column pairs from west to east. The nineteen columns share one centroid for
+# every bit and for the base strips (B). Each bit column holds one feedback
+# unit and, above it, one shunt unit.
+ORDER = ["B", 3, 2, 3, 1, 3, "B", 2, 3, 0, 3, 2, "B", 3, 1, 3, 2, 3, "B"]
+ROW   = ["dummy"] + ORDER + ["dummy"]
 
 # ------------------------------------------------------------------------------
 # Heights
 # ------------------------------------------------------------------------------
-# The switch rings sit at y = 0 to 6.07. Units rise from above the rings to the
-# drain bus, while the base, dummy and gate hold strips start at the gate bus.
-# The base strips run on past the drain bus and come back to it on a strap,
-# which puts the extra metal on drain_end rather than on the LNA gate side.
+# South to north: the bit lines of the feedback switches, the gate bus, the
+# feedback switches, the feedback strips up to the drain bus, the shunt
+# strips, the shunt switches, their risers to the shunt plate, and the bit
+# lines of the shunt switches. Each feedback strip and the shunt strip above
+# it share the contact head under the drain bus.
 
-UNIT_BOTTOM  = 6.95
-UNIT_TOP     = UNIT_BOTTOM + 2 * HEAD + UNIT_LENGTH
-LOW_BOTTOM   = -2.0
-DRAIN_BUS_Y  = 17.2
-GATE_BUS_Y   = -0.55
-BUS_WIDTH    = 0.4
-TRIM_Y       = {0: -1.6, 1: -2.2, 2: -2.8, 3: -3.4}
-TRIM_WIDTH   = 0.3
-VSS_Y        = 6.07
-VSS_WIDTH    = 0.23
-INNER_VIA_Y  = UNIT_BOTTOM + 0.65
-VCM_Y        = 10.7
-PIN_X        = 0.3
+SOUTH_TRACK_Y    = {0: 1.1, 1: 1.7, 2: 2.3, 3: 2.9}
+NORTH_TRACK_Y    = {0: 62.2, 1: 62.8, 2: 63.4, 3: 64.0}
+TRACK_WIDTH      = 0.3
+GATE_BUS_Y       = 3.45
+BUS_WIDTH        = 0.4
+FEEDBACK_RING_Y  = 4.0      # south edge of the feedback switch rings
+FEEDBACK_RING    = 2.7      # ring heights of the two generated switches
+SHUNT_RING       = 6.07
+STRIP_BOTTOM     = FEEDBACK_RING_Y + FEEDBACK_RING + RING_GAP
+DRAIN_BUS_Y      = STRIP_BOTTOM + HEAD + FEEDBACK_LENGTH + HEAD / 2
+STRIP_TOP        = STRIP_BOTTOM + 3 * HEAD + FEEDBACK_LENGTH + SHUNT_LENGTH
+SHUNT_RING_Y     = STRIP_TOP + RING_GAP + SHUNT_RING     # north edge, the inner side
+SHUNT_RISER_Y    = SHUNT_RING_Y + 0.55
+BASE_BOTTOM      = GATE_BUS_Y - 0.55
+FILL_BOTTOM      = 13.5     # dummy strip above each base strip
+HOLD_SHUNT_BOTTOM = 50.3
+
+# ------------------------------------------------------------------------------
+# East end
+# ------------------------------------------------------------------------------
+# East of the row: the four bit risers, which join the south and north bit
+# lines, the two hold columns, the vcm riser and the four line resistors.
+
+VERTICAL_X  = {bit: 21 * PITCH + 0.45 + 0.7 * bit for bit in range(4)}
+HOLD_X      = (67.5, 70.56)             # west edges of the two hold columns
+VCM_X       = 73.92
+LINE_X      = 75.0                      # west edge of the first line resistor
+LINE_Y      = 3.5
+LINE_PITCH  = 3.0
+LINE_TAP_Y  = 27.4                      # first bit tap on the resistors' north heads
+
+# ------------------------------------------------------------------------------
+# MIM field
+# ------------------------------------------------------------------------------
+# The bypass and line units fill an 8 x 5 grid, less the 4 x 2 corner that
+# holds the row. The twelve bypass units over the row take the shunt plate
+# from the row's whole length, and the other eight sit in the two north rows
+# of the east half. Below them each bit has a column of three units, reached
+# from its south bit line.
+
+MIM_PLATE   = 30.4
+MIM_PITCH   = 32.0
+BRIDGE      = 20.0
+FIELD_Y     = 4.5
+
+GRID = {}
+for column in range(8):
+    for row in range(5):
+        if column < 4 and row >= 2 or column >= 4 and row >= 3:
+            GRID[(column, row)] = ("shunt", "vss")
+        elif column >= 4:
+            GRID[(column, row)] = (f"bit{column - 4}", "vss")
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+# vss is one met3 sheet, the plates' own, with a window over the feedback
+# strips and holes round the risers. met4 doubles it along the south edge and
+# east of the row. The shunt plate is met4 from the west edge over the shunt
+# switches into the units above.
+
+VSS_BAND_TOP    = 7.2
+VSS_NORTH_Y     = 50.0
+VSS_EAST_X      = 73.4
+SHUNT_PLATE     = (0.0, 54.0, 73.0, 69.5)
+VSS_LABEL_X     = 40.0
 
 # Switch terminals, from the generated cell's origin
-SOURCE_X     = (0.57, 1.53, 2.49)
-DRAIN_X      = (1.05, 2.01)
-SOURCE_VIA_Y = 5.125
-DRAIN_VIA_Y  = 0.945
-GATE_EXIT    = (0.665, 0.395, 0.955, 0.625)
-GATE_BAR     = (0.645, 0.345, 2.325, 0.675)
-GATE_PADS    = ((0.665, 0.395, 1.915, 0.625), (1.145, 5.445, 2.395, 5.675))
-RING_TIES_X  = (0.5, 2.56)
+GATE_BAR    = (0.645, 0.345, 2.325, 0.675)
+RING_TIES_X = (0.5, 2.56)
+ISLAND      = 0.8          # met3 pad of a riser
+ISLAND_GAP  = 0.4          # wide met3 keeps 0.4 um
 
 
 # ------------------------------------------------------------------------------
 # Strips
 # ------------------------------------------------------------------------------
 
-def strip(cell, x_center, bottom, length):
-    """A w = 1 res_high_po strip with a head at each end; returns the two head centres."""
+def head(cell, x_center, end, direction):
+    """A contact head from a strip's end (or a shared head's south edge) inward."""
+    def span(near, far):
+        a, b = end + direction * near, end + direction * far
+        return min(a, b), max(a, b)
+
     half = STRIP_WIDTH / 2
-    top = bottom + 2 * HEAD + length
+    y0, y1 = span(0.08, HEAD)
+    for offset in (-0.2, 0.2):
+        rectangle(cell, "licon", x_center + offset - 0.095, y0, x_center + offset + 0.095, y1)
+    y0, y1 = span(0.0, HEAD + 0.08)
+    rectangle(cell, "li", x_center - half, y0, x_center + half, y1)
+    for row in range(6):
+        y0, y1 = span(0.095 + 0.36 * row, 0.265 + 0.36 * row)
+        for offset in (-0.18, 0.18):
+            rectangle(cell, "mcon", x_center + offset - 0.085, y0, x_center + offset + 0.085, y1)
+    y0, y1 = span(0.03, HEAD + 0.055)
+    rectangle(cell, "met1", x_center - 0.45, y0, x_center + 0.45, y1)
+
+
+def strip(cell, x_center, bottom, lengths):
+    """w = 1 res_high_po bodies in series on one strip, a head at each end and
+    between bodies; returns the head centres (y) from south to north."""
+    if not isinstance(lengths, (list, tuple)):
+        lengths = [lengths]
+    half = STRIP_WIDTH / 2
+    top = bottom + HEAD * (len(lengths) + 1) + sum(lengths)
     body = (x_center - half, bottom, x_center + half, top)
 
     rectangle(cell, "poly", *body)
-    rectangle(cell, "polyres", x_center - half, bottom + HEAD, x_center + half, top - HEAD)
     rectangle(cell, "rpm", *grown(body, 0.2))
     rectangle(cell, "psdm", *grown(body, 0.2))
     rectangle(cell, "npc", *grown(body, 0.095))
 
-    # Heads, as the kit's generator draws them at other widths
-    for end, direction in ((bottom, 1), (top, -1)):
-        def span(near, far):
-            a, b = end + direction * near, end + direction * far
-            return min(a, b), max(a, b)
-
-        y0, y1 = span(0.08, HEAD)
-        for offset in (-0.2, 0.2):
-            rectangle(cell, "licon", x_center + offset - 0.095, y0, x_center + offset + 0.095, y1)
-        y0, y1 = span(0.0, HEAD + 0.08)
-        rectangle(cell, "li", x_center - half, y0, x_center + half, y1)
-        for row in range(6):
-            y0, y1 = span(0.095 + 0.36 * row, 0.265 + 0.36 * row)
-            for offset in (-0.18, 0.18):
-                rectangle(cell, "mcon", x_center + offset - 0.085, y0, x_center + offset + 0.085, y1)
-        y0, y1 = span(0.03, HEAD + 0.055)
-        rectangle(cell, "met1", x_center - 0.45, y0, x_center + 0.45, y1)
-
-    return (x_center, bottom + HEAD / 2), (x_center, top - HEAD / 2)
+    centres = [bottom + HEAD / 2]
+    head(cell, x_center, bottom, 1)
+    y = bottom + HEAD
+    for index, length in enumerate(lengths):
+        rectangle(cell, "polyres", x_center - half, y, x_center + half, y + length)
+        y += length
+        if index < len(lengths) - 1:
+            head(cell, x_center, y, 1)
+            centres.append(y + HEAD / 2)
+            y += HEAD
+    head(cell, x_center, top, -1)
+    centres.append(top - HEAD / 2)
+    return centres
 
 
 def substrate_tie(cell, x_center, y_center):
@@ -109,13 +192,10 @@ def substrate_tie(cell, x_center, y_center):
     rectangle(cell, "psdm", x_center - 0.7, y_center - 0.21, x_center + 0.7, y_center + 0.21)
 
 
-def dummy(cell, x_center):
-    low = LOW_BOTTOM
-    high = LOW_BOTTOM + 2 * HEAD + BASE_LENGTH
-    strip(cell, x_center, low, BASE_LENGTH)
-
-    # Both heads to the substrate, so that LVS drops the strip
-    for head_end, tie_y in ((low, low - 0.615), (high, high + 0.615)):
+def dummy(cell, x_center, bottom, top):
+    """A strip from bottom to top with both heads on the substrate, so that LVS drops it."""
+    strip(cell, x_center, bottom, top - bottom - 2 * HEAD)
+    for head_end, tie_y in ((bottom, bottom - 0.615), (top, top + 0.615)):
         substrate_tie(cell, x_center, tie_y)
         y0, y1 = sorted((head_end, tie_y))
         rectangle(cell, "li", x_center - 0.355, y0, x_center + 0.355, y1)
@@ -123,44 +203,160 @@ def dummy(cell, x_center):
 
 
 # ------------------------------------------------------------------------------
-# Unit column
+# Switches
 # ------------------------------------------------------------------------------
 
-def unit(cell, switch, x_left, bit):
-    """A switch in its ring with the unit strip above it."""
-    x_center = x_left + PITCH / 2
-    cell.add(gdstk.Reference(switch, (x_left, 0)))
+def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y):
+    """A switch in its ring, drawn from its inner side at ring_y (north for the
+    flipped shunt switch). Its inner diffusions drop to held_y, its outer ones
+    reach the strip head at strip_via_y, and its gate reaches the bit line at
+    track_y. The ring is tied up to the vss sheet on the strip side."""
+    sign = -1 if flip else 1
+    local = gdstk.Cell("unit")
+    place(local, switch, (0, 0))
+
+    def inward(y):
+        return (y - ring_y) * sign
+
+    strips = [box for box in boxes(switch, "met1") if box[3] - box[1] > 2 * (box[2] - box[0])]
+    strip_low = min(box[1] for box in strips)
+    strip_high = max(box[3] for box in strips)
+    centres = fingers(switch)
+    sources, drains = centres[0::2], centres[1::2]
+    ring_top = max(box[3] for box in boxes(switch, "li")) - 0.085
 
     # Gates
     # The generator contacts the fingers alternately at the top and bottom, and
     # each of its gate pads is under the least metal 1 area, so the fingers are
     # joined in poly and the pads in pairs.
-    rectangle(cell, "poly", *shifted(GATE_BAR, x_left))
-    for pads in GATE_PADS:
-        rectangle(cell, "met1", *shifted(pads, x_left))
-    x0, _, x1, y1 = shifted(GATE_EXIT, x_left)
-    rectangle(cell, "met1", x0, TRIM_Y[bit], x1, y1)
-    via(cell, "met1", "met2", (x0 + x1) / 2, TRIM_Y[bit])
+    rectangle(local, "poly", *GATE_BAR)
+    pads = gate_pads(switch)
+    bottom = sorted(pad for pad in pads if pad[1] < 1)
+    top = sorted(pad for pad in pads if pad[1] >= 1)
+    for group in (bottom, top):
+        rectangle(local, "met1", group[0][0], group[0][1], group[-1][2], group[-1][3])
+    exit_x0, _, exit_x1, exit_y1 = bottom[0]
+    track = inward(track_y)
+    rectangle(local, "met1", exit_x0, track - 0.16, exit_x1, exit_y1)
+    via(local, "met1", "met2", (exit_x0 + exit_x1) / 2, track)
 
-    # Inner diffusions down to the gate bus
-    for x in DRAIN_X:
-        via(cell, "met1", "met2", x_left + x, DRAIN_VIA_Y)
-        wire(cell, "met2", [(x_left + x, DRAIN_VIA_Y), (x_left + x, GATE_BUS_Y)], 0.26)
+    # Inner diffusions to the held bus
+    drain_via_y = strip_low + 0.16
+    for x in drains:
+        via(local, "met1", "met2", x, drain_via_y)
+        wire(local, "met2", [(x, drain_via_y), (x, inward(held_y))], 0.26)
 
-    # Outer diffusions up to the strip
-    for x in SOURCE_X:
-        via(cell, "met1", "met2", x_left + x, SOURCE_VIA_Y)
-    wire(cell, "met2", [(x_left + SOURCE_X[0], SOURCE_VIA_Y), (x_left + SOURCE_X[-1], SOURCE_VIA_Y)], 0.26)
-    wire(cell, "met2", [(x_center, SOURCE_VIA_Y), (x_center, INNER_VIA_Y)], 0.3)
+    # Outer diffusions to the strip
+    source_via_y = strip_high - 0.16
+    for x in sources:
+        via(local, "met1", "met2", x, source_via_y)
+    wire(local, "met2", [(sources[0], source_via_y), (sources[-1], source_via_y)], 0.26)
+    wire(local, "met2", [(PITCH / 2, source_via_y), (PITCH / 2, inward(strip_via_y))], 0.3)
 
-    # Strip
-    strip(cell, x_center, UNIT_BOTTOM, UNIT_LENGTH)
-    via(cell, "met1", "met2", x_center, INNER_VIA_Y)
-    via(cell, "met1", "met2", x_center, DRAIN_BUS_Y, columns=2)
-
-    # Ring to the vss line
+    # Ring up to the vss sheet
     for x in RING_TIES_X:
-        via(cell, "li", "met1", x_left + x, VSS_Y)
+        via(local, "li", "met3", x, ring_top)
+
+    for polygon in local.polygons:
+        polygon = polygon.copy()
+        if flip:
+            polygon.mirror((0, 0), (1, 0))
+        cell.add(polygon.translate(x_left, ring_y))
+
+
+def riser(cell, x, y, holes):
+    """From met2 up to the met4 above through a met3 island in the vss sheet."""
+    half = ISLAND / 2
+    shapes.cut_array(cell, "met2", "met3", x, y)
+    rectangle(cell, "met3", x - half, y - half, x + half, y + half)
+    shapes.cut_array(cell, "met3", "met4", x, y)
+    holes.append(grown((x - half, y - half, x + half, y + half), ISLAND_GAP))
+
+
+# ------------------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------------------
+
+def bit_column(cell, feedback, shunt, x_left, bit, holes):
+    """One feedback unit and one shunt unit on a common strip."""
+    x_center = x_left + PITCH / 2
+    low, shared, high = strip(cell, x_center, STRIP_BOTTOM, [FEEDBACK_LENGTH, SHUNT_LENGTH])
+    via(cell, "met1", "met2", x_center, shared, columns=2)
+
+    switch_unit(cell, feedback, x_left, FEEDBACK_RING_Y, False,
+                SOUTH_TRACK_Y[bit], GATE_BUS_Y, STRIP_BOTTOM + 0.65)
+    via(cell, "met1", "met2", x_center, STRIP_BOTTOM + 0.65)
+
+    switch_unit(cell, shunt, x_left, SHUNT_RING_Y, True,
+                NORTH_TRACK_Y[bit], SHUNT_RISER_Y, STRIP_TOP - 0.65)
+    via(cell, "met1", "met2", x_center, STRIP_TOP - 0.65)
+
+    # Inner diffusions of the shunt switch up to the shunt plate
+    rectangle(cell, "met2", x_left + 0.92, SHUNT_RISER_Y - BUS_WIDTH / 2,
+              x_left + 2.14, SHUNT_RISER_Y + BUS_WIDTH / 2)
+    riser(cell, x_center, SHUNT_RISER_Y, holes)
+
+
+def base_column(cell, x_left):
+    """A base strip from the gate bus, strapped up to the drain bus, under a dummy."""
+    x_center = x_left + PITCH / 2
+    bottom_head, top_head = strip(cell, x_center, BASE_BOTTOM, BASE_LENGTH)
+    via(cell, "met1", "met2", x_center, GATE_BUS_Y, columns=2)
+
+    # The strap puts the extra metal on drain_end rather than on the LNA gate side
+    strap_x = x_left + 0.4
+    via(cell, "met1", "met2", x_center, top_head)
+    wire(cell, "met2", [(x_center, top_head), (strap_x, top_head), (strap_x, DRAIN_BUS_Y)], 0.3)
+    dummy(cell, x_center, FILL_BOTTOM, STRIP_TOP)
+
+
+def hold_columns(cell, holes):
+    """The three holds to vcm and the vcm riser to the south edge."""
+    gate_x = HOLD_X[0] + PITCH / 2
+    shunt_x = HOLD_X[1] + PITCH / 2
+    hold = 2 * HEAD + HOLD_LENGTH
+
+    _, gate_vcm = strip(cell, gate_x, BASE_BOTTOM, HOLD_LENGTH)
+    via(cell, "met1", "met2", gate_x, GATE_BUS_Y, columns=2)
+    drain_vcm, _ = strip(cell, gate_x, DRAIN_BUS_Y + HEAD / 2 - hold, HOLD_LENGTH)
+    via(cell, "met1", "met2", gate_x, DRAIN_BUS_Y, columns=2)
+    shunt_vcm, shunt_head = strip(cell, shunt_x, HOLD_SHUNT_BOTTOM, HOLD_LENGTH)
+    via(cell, "met1", "met2", shunt_x, shunt_head)
+    riser(cell, shunt_x, shunt_head, holes)
+
+    for x, y in ((gate_x, gate_vcm), (gate_x, drain_vcm), (shunt_x, shunt_vcm)):
+        via(cell, "met1", "met2", x, y)
+        wire(cell, "met2", [(x, y), (VCM_X, y)], 0.3)
+        via(cell, "met1", "met2", VCM_X, y)
+    wire(cell, "met1", [(VCM_X, 0.15), (VCM_X, shunt_vcm)], 0.3)
+
+
+def line_resistors(cell, line):
+    """trimN up through its line resistor to bitN's riser; the rings to the vss sheet."""
+    south_head = min(boxes(line, "met1"), key=lambda box: box[1])
+    pins = {}
+    for bit in range(4):
+        x_left = LINE_X + bit * LINE_PITCH
+        place(cell, line, (x_left, LINE_Y))
+        x_center = x_left + (south_head[0] + south_head[2]) / 2
+
+        # trim pin straight down to the south edge
+        rectangle(cell, "met1", x_center - 0.25, 0, x_center + 0.25, LINE_Y + south_head[1] + 0.3)
+        pins[f"trim{bit}"] = ("met1", (round(x_center, 3), 0.25))
+
+        # Bit tap, each on its own height so the taps pass over the heads west of it
+        tap_y = LINE_TAP_Y + 0.5 * bit
+        via(cell, "met1", "met2", x_center, tap_y)
+        wire(cell, "met2", [(x_center, tap_y), (VERTICAL_X[bit], tap_y)], 0.26)
+        via(cell, "met1", "met2", VERTICAL_X[bit], tap_y)
+
+        for x in (0.35, 2.2):
+            via(cell, "li", "met3", x_left + x, LINE_Y)
+
+    # One implant over the four, which would otherwise leave narrow gaps
+    (x0, y0), (x1, y1) = line.bounding_box()
+    rectangle(cell, "psdm", LINE_X + x0, LINE_Y + y0, LINE_X + 3 * LINE_PITCH + x1, LINE_Y + y1)
+    return pins
 
 
 # ------------------------------------------------------------------------------
@@ -169,65 +365,84 @@ def unit(cell, switch, x_left, bit):
 
 def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
     """The trim_array cell and its pin table {name: (layer, (x, y))}."""
-    switch = devices.generate([SWITCH], folder)[SWITCH.name]
+    generated = devices.generate([FEEDBACK_SWITCH, SHUNT_SWITCH, LINE, MIM], folder)
+    feedback = generated[FEEDBACK_SWITCH.name]
+    shunt = generated[SHUNT_SWITCH.name]
+    for switch, height in ((feedback, FEEDBACK_RING), (shunt, SHUNT_RING)):
+        if abs(max(box[3] for box in boxes(switch, "li")) - 0.085 - height) > 1e-3:
+            raise devices.LayoutError(f"{switch.name} has a ring of another height than {height} um")
     cell = gdstk.Cell("trim_array")
+    holes = []
 
-    for index, kind in enumerate(ORDER):
+    # Row
+    for index, kind in enumerate(ROW):
         x_left = index * PITCH
-        x_center = x_left + PITCH / 2
         if isinstance(kind, int):
-            unit(cell, switch, x_left, kind)
+            bit_column(cell, feedback, shunt, x_left, kind, holes)
         elif kind == "B":
-            _, top_head = strip(cell, x_center, LOW_BOTTOM, BASE_LENGTH)
-            via(cell, "met1", "met2", x_center, GATE_BUS_Y, columns=2)
-            strap_x = x_left + 0.4
-            via(cell, "met1", "met2", *top_head)
-            wire(cell, "met2", [top_head, (strap_x, top_head[1]), (strap_x, DRAIN_BUS_Y)], 0.3)
-        elif kind == "dummy":
-            dummy(cell, x_center)
-        elif kind == "hold_gate":
-            strip(cell, x_center, LOW_BOTTOM, HOLD_LENGTH)
-            via(cell, "met1", "met2", x_center, GATE_BUS_Y, columns=2)
-            via(cell, "met1", "met2", x_center, VCM_Y)
-            vcm_start = (x_center, VCM_Y)
-        elif kind == "hold_drain":
-            vcm_head, _ = strip(cell, x_center, UNIT_TOP - 2 * HEAD - HOLD_LENGTH, HOLD_LENGTH)
-            via(cell, "met1", "met2", x_center, DRAIN_BUS_Y, columns=2)
-            via(cell, "met1", "met2", *vcm_head)
-            vcm_corner = (x_center, VCM_Y)
-            wire(cell, "met2", [vcm_start, vcm_corner, vcm_head], 0.3)
+            base_column(cell, x_left)
+        else:
+            dummy(cell, x_left + PITCH / 2, STRIP_BOTTOM, STRIP_TOP)
+    hold_columns(cell, holes)
+    pins = line_resistors(cell, generated[LINE.name])
 
-    # Buses and lines
-    # The vss line stops short of the hold columns, whose drain hold strip
-    # reaches down past it.
-    drain_bus_end = column_center("hold_drain") + 0.3
-    gate_bus_end = column_center("hold_gate") + 0.3
-    trim_end = (max(i for i, kind in enumerate(ORDER) if isinstance(kind, int)) + 1) * PITCH
-    vss_end = ORDER.index("hold_gate") * PITCH
-    rectangle(cell, "met2", 0, DRAIN_BUS_Y - BUS_WIDTH / 2, drain_bus_end, DRAIN_BUS_Y + BUS_WIDTH / 2)
-    rectangle(cell, "met2", 0, GATE_BUS_Y - BUS_WIDTH / 2, gate_bus_end, GATE_BUS_Y + BUS_WIDTH / 2)
-    for y in TRIM_Y.values():
-        rectangle(cell, "met2", 0, y - TRIM_WIDTH / 2, trim_end, y + TRIM_WIDTH / 2)
-    rectangle(cell, "met1", 0, VSS_Y - VSS_WIDTH / 2, vss_end, VSS_Y + VSS_WIDTH / 2)
+    # Buses and bit lines
+    bus_end = HOLD_X[0] + PITCH / 2 + 0.3
+    for y in (GATE_BUS_Y, DRAIN_BUS_Y):
+        rectangle(cell, "met2", 0, y - BUS_WIDTH / 2, bus_end, y + BUS_WIDTH / 2)
+    for bit in range(4):
+        island_x = (4 + bit) * MIM_PITCH + MIM_PLATE / 2
+        south_y, north_y = SOUTH_TRACK_Y[bit], NORTH_TRACK_Y[bit]
+        half = TRACK_WIDTH / 2
+        rectangle(cell, "met2", 1.0, south_y - half, island_x + 0.3, south_y + half)
+        rectangle(cell, "met2", 1.0, north_y - half, VERTICAL_X[bit] + 0.2, north_y + half)
+        x = VERTICAL_X[bit]
+        wire(cell, "met1", [(x, south_y), (x, north_y)], 0.3)
+        via(cell, "met1", "met2", x, south_y)
+        via(cell, "met1", "met2", x, north_y)
+
+        # Up to the bit's column of line units
+        riser(cell, island_x, south_y, holes)
+        rectangle(cell, "met4", island_x - 1.0, south_y - ISLAND / 2, island_x + 1.0, FIELD_Y + 1.5)
+
+    # MIM field
+    unit = mim_unit(generated[MIM.name], "trim_array_mim_unit", MIM_PLATE)
+    mim_grid(cell, unit, GRID, MIM_PITCH, BRIDGE, origin=(0.0, FIELD_Y))
+    width = 7 * MIM_PITCH + MIM_PLATE
+    height = FIELD_Y + 4 * MIM_PITCH + MIM_PLATE
+
+    # vss sheet
+    sheet = gdstk.rectangle((0, 0), (width, height))
+    window = gdstk.rectangle((0, VSS_BAND_TOP), (VSS_EAST_X, VSS_NORTH_Y))
+    cut = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in holes]
+    layer, datatype = shapes.LAYERS["met3"]
+    for polygon in gdstk.boolean(sheet, [window] + cut, "not", layer=layer, datatype=datatype):
+        cell.add(polygon)
+
+    # vss met4 along the south edge and east of the row
+    field_east = 4 * MIM_PITCH - 0.1
+    rectangle(cell, "met4", 0, 0, field_east, VSS_BAND_TOP)
+    rectangle(cell, "met4", VSS_EAST_X, 0, field_east, FIELD_Y + 2 * MIM_PITCH - 0.1)
+    shapes.cut_fill(cell, "met3", "met4", 0.5, 5.5, field_east - 0.5, 6.5)
+    for x in range(80, int(field_east), 10):
+        shapes.cut_fill(cell, "met3", "met4", x, 8.0, x + 1.0, FIELD_Y + 2 * MIM_PITCH - 1.0)
+
+    # Shunt plate
+    rectangle(cell, "met4", *SHUNT_PLATE)
 
     # Pins
-    pins = {
-        "drain_end": ("met2", (PIN_X, DRAIN_BUS_Y)),
-        "gate_end":  ("met2", (PIN_X, GATE_BUS_Y)),
-        "vcm":       ("met2", vcm_corner),
-        "trim0":     ("met2", (PIN_X, TRIM_Y[0])),
-        "trim1":     ("met2", (PIN_X, TRIM_Y[1])),
-        "trim2":     ("met2", (PIN_X, TRIM_Y[2])),
-        "trim3":     ("met2", (PIN_X, TRIM_Y[3])),
-        "vss":       ("met1", (PIN_X, VSS_Y)),
-    }
+    pins.update({
+        "drain_end": ("met2", (0.3, DRAIN_BUS_Y)),
+        "gate_end":  ("met2", (0.3, GATE_BUS_Y)),
+        "shunt":     ("met4", (0.5, (SHUNT_PLATE[1] + SHUNT_PLATE[3]) / 2)),
+        "vcm":       ("met1", (VCM_X, 0.25)),
+        "vss":       ("met3", (VSS_LABEL_X, 0.5)),
+    })
+    order = ["drain_end", "gate_end", "shunt", "vcm", "trim0", "trim1", "trim2", "trim3", "vss"]
+    pins = {name: pins[name] for name in order}
     for name, (layer, (x, y)) in pins.items():
         shapes.label(cell, layer, name, x, y)
     return cell, pins
-
-
-def column_center(kind):
-    return ORDER.index(kind) * PITCH + PITCH / 2
 
 
 if __name__ == "__main__":
