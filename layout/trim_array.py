@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 import shapes
 from rows import fingers, gate_pads, mim_grid, mim_unit
-from shapes import boxes, grown, place, rectangle, shifted, via, wire
+from shapes import boxes, grown, place, rectangle, via, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -54,25 +54,25 @@ ROW   = ["dummy"] + ORDER + ["dummy"]
 # ------------------------------------------------------------------------------
 # South to north: the bit lines of the feedback switches, the gate bus, the
 # feedback switches, the feedback strips up to the drain bus, the shunt
-# strips, the shunt switches, their risers to the shunt plate, and the bit
+# strips, the shunt switches, their vias up to the shunt plate, and the bit
 # lines of the shunt switches. Each feedback strip and the shunt strip above
 # it share the contact head under the drain bus.
 
-SOUTH_TRACK_Y    = {0: 1.1, 1: 1.7, 2: 2.3, 3: 2.9}
-NORTH_TRACK_Y    = {0: 62.2, 1: 62.8, 2: 63.4, 3: 64.0}
-TRACK_WIDTH      = 0.3
-GATE_BUS_Y       = 3.45
-BUS_WIDTH        = 0.4
-FEEDBACK_RING_Y  = 4.0      # south edge of the feedback switch rings
-FEEDBACK_RING    = 2.7      # ring heights of the two generated switches
-SHUNT_RING       = 6.07
-STRIP_BOTTOM     = FEEDBACK_RING_Y + FEEDBACK_RING + RING_GAP
-DRAIN_BUS_Y      = STRIP_BOTTOM + HEAD + FEEDBACK_LENGTH + HEAD / 2
-STRIP_TOP        = STRIP_BOTTOM + 3 * HEAD + FEEDBACK_LENGTH + SHUNT_LENGTH
-SHUNT_RING_Y     = STRIP_TOP + RING_GAP + SHUNT_RING     # north edge, the inner side
-SHUNT_RISER_Y    = SHUNT_RING_Y + 0.55
-BASE_BOTTOM      = GATE_BUS_Y - 0.55
-FILL_BOTTOM      = 13.5     # dummy strip above each base strip
+SOUTH_TRACK_Y     = {0: 1.1, 1: 1.7, 2: 2.3, 3: 2.9}
+NORTH_TRACK_Y     = {0: 62.2, 1: 62.8, 2: 63.4, 3: 64.0}
+TRACK_WIDTH       = 0.3
+GATE_BUS_Y        = 3.45
+BUS_WIDTH         = 0.4
+FEEDBACK_RING_Y   = 4.0      # south edge of the feedback switch rings
+FEEDBACK_RING     = 2.7      # ring heights of the two generated switches
+SHUNT_RING        = 6.07
+STRIP_BOTTOM      = FEEDBACK_RING_Y + FEEDBACK_RING + RING_GAP
+DRAIN_BUS_Y       = STRIP_BOTTOM + HEAD + FEEDBACK_LENGTH + HEAD / 2
+STRIP_TOP         = STRIP_BOTTOM + 3 * HEAD + FEEDBACK_LENGTH + SHUNT_LENGTH
+SHUNT_RING_Y      = STRIP_TOP + RING_GAP + SHUNT_RING     # north edge, the inner side
+SHUNT_VIA_Y       = SHUNT_RING_Y + 0.55
+BASE_BOTTOM       = GATE_BUS_Y - 0.55
+FILL_BOTTOM       = 13.5     # dummy strip above each base strip
 HOLD_SHUNT_BOTTOM = 50.3
 
 # ------------------------------------------------------------------------------
@@ -81,13 +81,14 @@ HOLD_SHUNT_BOTTOM = 50.3
 # East of the row: the four bit risers, which join the south and north bit
 # lines, the two hold columns, the vcm riser and the four line resistors.
 
-VERTICAL_X  = {bit: 21 * PITCH + 0.45 + 0.7 * bit for bit in range(4)}
-HOLD_X      = (67.5, 70.56)             # west edges of the two hold columns
-VCM_X       = 73.92
-LINE_X      = 75.0                      # west edge of the first line resistor
-LINE_Y      = 3.5
-LINE_PITCH  = 3.0
-LINE_TAP_Y  = 27.4                      # first bit tap on the resistors' north heads
+RISER_X       = {bit: len(ROW) * PITCH + 0.45 + 0.7 * bit for bit in range(4)}
+HOLD_X        = (67.5, 70.56)           # west edges of the two hold columns
+VCM_X         = 73.92
+LINE_X        = 75.0                    # west edge of the first line resistor
+LINE_Y        = 3.5
+LINE_PITCH    = 3.0
+LINE_TAP_Y    = 27.4                    # first bit tap on the resistors' north heads
+LINE_RAIL_TOP = 22.0                    # ring contacts stop short of the bit taps
 
 # ------------------------------------------------------------------------------
 # MIM field
@@ -99,37 +100,39 @@ LINE_TAP_Y  = 27.4                      # first bit tap on the resistors' north 
 # from its south bit line.
 
 MIM_PLATE   = 30.4
-MIM_PITCH   = 32.0
+MIM_PITCH   = 31.0     # the plates share one met3 sheet, so only capm spacing applies
 BRIDGE      = 20.0
 FIELD_Y     = 4.5
 
 GRID = {}
-for column in range(8):
+for column in range(4):
+    for row in range(2, 5):
+        GRID[(column, row)] = ("shunt", "vss")
+for column in range(4, 8):
     for row in range(5):
-        if column < 4 and row >= 2 or column >= 4 and row >= 3:
-            GRID[(column, row)] = ("shunt", "vss")
-        elif column >= 4:
-            GRID[(column, row)] = (f"bit{column - 4}", "vss")
+        GRID[(column, row)] = ("shunt" if row >= 3 else f"bit{column - 4}", "vss")
 
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
 # vss is one met3 sheet, the plates' own, with a window over the feedback
-# strips and holes round the risers. met4 doubles it along the south edge and
-# east of the row. The shunt plate is met4 from the west edge over the shunt
-# switches into the units above.
+# strips and holes round the vias up to met4. met4 doubles it along the south
+# edge and east of the row. The shunt plate is met4 from the west edge over
+# the shunt switches into the units above.
 
-VSS_BAND_TOP    = 7.2
-VSS_NORTH_Y     = 50.0
-VSS_EAST_X      = 73.4
-SHUNT_PLATE     = (0.0, 54.0, 73.0, 69.5)
-VSS_LABEL_X     = 40.0
+VSS_BAND_TOP = 7.2
+VSS_NORTH_Y  = 50.0
+VSS_EAST_X   = 73.4
+SHUNT_PLATE  = (0.0, 54.0, 73.0, FIELD_Y + 2 * MIM_PITCH + 1.0)
+ISLAND       = 0.8         # met3 pad of a via up to met4
+ISLAND_GAP   = 0.4         # wide met3 keeps 0.4 um
 
-# Switch terminals, from the generated cell's origin
-GATE_BAR    = (0.645, 0.345, 2.325, 0.675)
-RING_TIES_X = (0.5, 2.56)
-ISLAND      = 0.8          # met3 pad of a riser
-ISLAND_GAP  = 0.4          # wide met3 keeps 0.4 um
+# The vss label sits where the longest path, from the west feedback rings
+# along the south edge, is shortest.
+VSS_LABEL_X  = 64.0
+
+# Poly bar across the switch fingers, from the generated cell's origin
+GATE_BAR     = (0.645, 0.345, 2.325, 0.675)
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +213,7 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
     """A switch in its ring, drawn from its inner side at ring_y (north for the
     flipped shunt switch). Its inner diffusions drop to held_y, its outer ones
     reach the strip head at strip_via_y, and its gate reaches the bit line at
-    track_y. The ring is tied up to the vss sheet on the strip side."""
+    track_y. The ring is tied up to the vss sheet."""
     sign = -1 if flip else 1
     local = gdstk.Cell("unit")
     place(local, switch, (0, 0))
@@ -253,9 +256,12 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
     wire(local, "met2", [(sources[0], source_via_y), (sources[-1], source_via_y)], 0.26)
     wire(local, "met2", [(PITCH / 2, source_via_y), (PITCH / 2, inward(strip_via_y))], 0.3)
 
-    # Ring up to the vss sheet
-    for x in RING_TIES_X:
-        via(local, "li", "met3", x, ring_top)
+    # Ring up to the vss sheet along its strip side, clear of the source riser, and
+    # along both sides. The inner side takes contacts only, east of the gate exit.
+    ring_tie(local, 0.15, PITCH - 0.15, ring_top, ((0.3, 1.2), (1.86, 2.76)))
+    for x in (0.0, PITCH):
+        ring_rail(local, x, 0.3, ring_top - 0.3)
+    shapes.cut_fill(local, "li", "met1", exit_x1 + 0.165, -0.115, PITCH, 0.115)
 
     for polygon in local.polygons:
         polygon = polygon.copy()
@@ -264,7 +270,22 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
         cell.add(polygon.translate(x_left, ring_y))
 
 
-def riser(cell, x, y, holes):
+def ring_tie(cell, x0, x1, y, via_spans):
+    """A row of contacts along a ring side from x0 to x1, and vias up to met3 in via_spans."""
+    shapes.cut_fill(cell, "li", "met1", x0, y - 0.115, x1, y + 0.115)
+    for span_x0, span_x1 in via_spans:
+        shapes.cut_fill(cell, "met1", "met2", span_x0, y - 0.13, span_x1, y + 0.13)
+        shapes.cut_fill(cell, "met2", "met3", span_x0, y - 0.2, span_x1, y + 0.2)
+
+
+def ring_rail(cell, x, y0, y1):
+    """Contacts and vias up to met3 along an upright ring side centred on x."""
+    shapes.cut_fill(cell, "li", "met1", x - 0.115, y0, x + 0.115, y1)
+    shapes.cut_fill(cell, "met1", "met2", x - 0.13, y0, x + 0.13, y1)
+    shapes.cut_fill(cell, "met2", "met3", x - 0.2, y0, x + 0.2, y1)
+
+
+def plate_via(cell, x, y, holes):
     """From met2 up to the met4 above through a met3 island in the vss sheet."""
     half = ISLAND / 2
     shapes.cut_array(cell, "met2", "met3", x, y)
@@ -280,7 +301,7 @@ def riser(cell, x, y, holes):
 def bit_column(cell, feedback, shunt, x_left, bit, holes):
     """One feedback unit and one shunt unit on a common strip."""
     x_center = x_left + PITCH / 2
-    low, shared, high = strip(cell, x_center, STRIP_BOTTOM, [FEEDBACK_LENGTH, SHUNT_LENGTH])
+    _, shared, _ = strip(cell, x_center, STRIP_BOTTOM, [FEEDBACK_LENGTH, SHUNT_LENGTH])
     via(cell, "met1", "met2", x_center, shared, columns=2)
 
     switch_unit(cell, feedback, x_left, FEEDBACK_RING_Y, False,
@@ -288,19 +309,19 @@ def bit_column(cell, feedback, shunt, x_left, bit, holes):
     via(cell, "met1", "met2", x_center, STRIP_BOTTOM + 0.65)
 
     switch_unit(cell, shunt, x_left, SHUNT_RING_Y, True,
-                NORTH_TRACK_Y[bit], SHUNT_RISER_Y, STRIP_TOP - 0.65)
+                NORTH_TRACK_Y[bit], SHUNT_VIA_Y, STRIP_TOP - 0.65)
     via(cell, "met1", "met2", x_center, STRIP_TOP - 0.65)
 
     # Inner diffusions of the shunt switch up to the shunt plate
-    rectangle(cell, "met2", x_left + 0.92, SHUNT_RISER_Y - BUS_WIDTH / 2,
-              x_left + 2.14, SHUNT_RISER_Y + BUS_WIDTH / 2)
-    riser(cell, x_center, SHUNT_RISER_Y, holes)
+    rectangle(cell, "met2", x_left + 0.92, SHUNT_VIA_Y - BUS_WIDTH / 2,
+              x_left + 2.14, SHUNT_VIA_Y + BUS_WIDTH / 2)
+    plate_via(cell, x_center, SHUNT_VIA_Y, holes)
 
 
 def base_column(cell, x_left):
     """A base strip from the gate bus, strapped up to the drain bus, under a dummy."""
     x_center = x_left + PITCH / 2
-    bottom_head, top_head = strip(cell, x_center, BASE_BOTTOM, BASE_LENGTH)
+    _, top_head = strip(cell, x_center, BASE_BOTTOM, BASE_LENGTH)
     via(cell, "met1", "met2", x_center, GATE_BUS_Y, columns=2)
 
     # The strap puts the extra metal on drain_end rather than on the LNA gate side
@@ -322,7 +343,7 @@ def hold_columns(cell, holes):
     via(cell, "met1", "met2", gate_x, DRAIN_BUS_Y, columns=2)
     shunt_vcm, shunt_head = strip(cell, shunt_x, HOLD_SHUNT_BOTTOM, HOLD_LENGTH)
     via(cell, "met1", "met2", shunt_x, shunt_head)
-    riser(cell, shunt_x, shunt_head, holes)
+    plate_via(cell, shunt_x, shunt_head, holes)
 
     for x, y in ((gate_x, gate_vcm), (gate_x, drain_vcm), (shunt_x, shunt_vcm)):
         via(cell, "met1", "met2", x, y)
@@ -332,8 +353,9 @@ def hold_columns(cell, holes):
 
 
 def line_resistors(cell, line):
-    """trimN up through its line resistor to bitN's riser; the rings to the vss sheet."""
+    """trimN up through its line resistor to bitN's riser, and the rings to the vss sheet."""
     south_head = min(boxes(line, "met1"), key=lambda box: box[1])
+    ring_width = max(box[2] for box in boxes(line, "li")) - 0.085
     pins = {}
     for bit in range(4):
         x_left = LINE_X + bit * LINE_PITCH
@@ -347,11 +369,13 @@ def line_resistors(cell, line):
         # Bit tap, each on its own height so the taps pass over the heads west of it
         tap_y = LINE_TAP_Y + 0.5 * bit
         via(cell, "met1", "met2", x_center, tap_y)
-        wire(cell, "met2", [(x_center, tap_y), (VERTICAL_X[bit], tap_y)], 0.26)
-        via(cell, "met1", "met2", VERTICAL_X[bit], tap_y)
+        wire(cell, "met2", [(x_center, tap_y), (RISER_X[bit], tap_y)], 0.26)
+        via(cell, "met1", "met2", RISER_X[bit], tap_y)
 
-        for x in (0.35, 2.2):
-            via(cell, "li", "met3", x_left + x, LINE_Y)
+        for x0, x1 in ((0.1, 0.85), (1.69, 2.44)):
+            ring_tie(cell, x_left + x0, x_left + x1, LINE_Y, ((x_left + x0, x_left + x1),))
+        for x in (0.0, ring_width):
+            ring_rail(cell, x_left + x, LINE_Y + 0.3, LINE_Y + LINE_RAIL_TOP)
 
     # One implant over the four, which would otherwise leave narrow gaps
     (x0, y0), (x1, y1) = line.bounding_box()
@@ -370,7 +394,7 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
     shunt = generated[SHUNT_SWITCH.name]
     for switch, height in ((feedback, FEEDBACK_RING), (shunt, SHUNT_RING)):
         if abs(max(box[3] for box in boxes(switch, "li")) - 0.085 - height) > 1e-3:
-            raise devices.LayoutError(f"{switch.name} has a ring of another height than {height} um")
+            raise devices.LayoutError(f"the ring of {switch.name} is no longer {height} um high")
     cell = gdstk.Cell("trim_array")
     holes = []
 
@@ -395,14 +419,14 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
         south_y, north_y = SOUTH_TRACK_Y[bit], NORTH_TRACK_Y[bit]
         half = TRACK_WIDTH / 2
         rectangle(cell, "met2", 1.0, south_y - half, island_x + 0.3, south_y + half)
-        rectangle(cell, "met2", 1.0, north_y - half, VERTICAL_X[bit] + 0.2, north_y + half)
-        x = VERTICAL_X[bit]
+        rectangle(cell, "met2", 1.0, north_y - half, RISER_X[bit] + 0.2, north_y + half)
+        x = RISER_X[bit]
         wire(cell, "met1", [(x, south_y), (x, north_y)], 0.3)
         via(cell, "met1", "met2", x, south_y)
         via(cell, "met1", "met2", x, north_y)
 
         # Up to the bit's column of line units
-        riser(cell, island_x, south_y, holes)
+        plate_via(cell, island_x, south_y, holes)
         rectangle(cell, "met4", island_x - 1.0, south_y - ISLAND / 2, island_x + 1.0, FIELD_Y + 1.5)
 
     # MIM field
