@@ -21,24 +21,26 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# M1 and the cascodes carry a dummy finger at each end. The switches and the
-# pass keep the generator's metal on three sides of their rings.
+# M1 and the cascodes carry a dummy finger at each end. The range shunt is
+# drawn as a 5.73 um strip of l = 0.6, which has the body resistance of the
+# schematic's 2.85 um strip of l = 0.3. The generator draws no strip shorter
+# than l = 0.5, and Magic needs 0.35 um of body in every direction (P+poly.1a),
+# so the shorter strip can be neither drawn clean nor extracted at its size.
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-RING_METAL = "viagb 100 viagt 100 viagr 100 viagl 0"
 
 INPUT_ROW    = devices.Device("lna_input_row", NFET, "w 5 l 0.15 nf 170 full_metal 1")
 CASCODE_A    = devices.Device("lna_cascode_a", NFET, "w 5 l 0.15 nf 50 full_metal 1")
 CASCODE_B    = devices.Device("lna_cascode_b", NFET, "w 5 l 0.15 nf 62 full_metal 1")
 BLEED        = devices.Device("lna_bleed", PFET, "w 5 l 0.35 nf 60 full_metal 1")
-PASS         = devices.Device("lna_pass", PFET, f"w 5 l 0.15 nf 8 full_metal 1 {RING_METAL}")
-SMALL_SWITCH = devices.Device("lna_small_switch", NFET, f"w 2 l 0.15 nf 1 full_metal 1 {RING_METAL}")
-LOW_SWITCH   = devices.Device("lna_low_switch", NFET, f"w 5 l 0.15 nf 10 full_metal 1 {RING_METAL}")
-SHUNT_SWITCH = devices.Device("lna_shunt_switch", NFET, f"w 5 l 0.15 nf 24 full_metal 1 {RING_METAL}")
+PASS         = devices.Device("lna_pass", PFET, f"w 5 l 0.15 nf 8 full_metal 1")
+SMALL_SWITCH = devices.Device("lna_small_switch", NFET, f"w 2 l 0.15 nf 1 full_metal 1")
+LOW_SWITCH   = devices.Device("lna_low_switch", NFET, f"w 5 l 0.15 nf 10 full_metal 1")
+SHUNT_SWITCH = devices.Device("lna_shunt_switch", NFET, f"w 5 l 0.15 nf 24 full_metal 1")
 LOAD         = devices.Device("lna_load", "sky130_fd_pr__res_high_po_5p73", "l 2.5")
 LOW_RES      = devices.Device("lna_low_resistor", "sky130_fd_pr__res_high_po_5p73", "l 2.4")
-SHUNT_RES    = devices.Device("lna_shunt_resistor", "sky130_fd_pr__res_high_po_2p85", "l 0.3")
+SHUNT_RES    = devices.Device("lna_shunt_resistor", "sky130_fd_pr__res_high_po_5p73", "l 0.6")
 GATE_BIAS    = devices.Device("lna_gate_bias", "sky130_fd_pr__res_high_po_1p41", "l 7.49")
 RANGE_RES    = devices.Device("lna_range_resistor", "sky130_fd_pr__res_high_po_1p41", "l 21")
 BLEED_RES    = devices.Device("lna_bleed_resistor", "sky130_fd_pr__res_high_po_0p35", "l 19.1")
@@ -194,8 +196,15 @@ def band_via(cell, x, band):
     cut_array(cell, "met2", "met3", x, snap((band[0] + band[1]) / 2), 1, 3)
 
 
+def strips_of(device_cell):
+    """Source and drain strip centres, leaving out any ring metal."""
+    west, east = ring_sides(device_cell)
+    return [x for x in fingers(device_cell) if west + 0.3 < x < east - 0.3]
+
+
 def split_pads(device_cell, origin):
-    pads = [moved(pad, origin) for pad in gate_pads(device_cell)]
+    pads = [moved(pad, origin) for pad in gate_pads(device_cell)
+            if 0.2 < pad[3] - pad[1] < 0.25 and pad[2] - pad[0] < 0.4]
     bottom = sorted(pad for pad in pads if pad[1] - origin[1] < 1)
     top = sorted(pad for pad in pads if pad[1] - origin[1] >= 1)
     return bottom, top
@@ -309,7 +318,7 @@ def input_row(cell, device):
     Returns the x spans of the west and east gate joins."""
     ox, oy = INPUT_ORIGIN
     place(cell, device, INPUT_ORIGIN)
-    strips = [snap(ox + x) for x in fingers(device)]
+    strips = [snap(ox + x) for x in strips_of(device)]
     bottom, top = split_pads(device, INPUT_ORIGIN)
     ring_west, ring_south, ring_east, ring_north = ring_frame(device, INPUT_ORIGIN)
     if len(strips) != 2 * len(PAIRS) + 3:
@@ -385,7 +394,7 @@ def cascode(cell, device, origin, mid_band):
     The end strips join their neighbours through the dummy gate ties."""
     ox, oy = origin
     place(cell, device, origin)
-    strips = [snap(ox + x) for x in fingers(device)]
+    strips = [snap(ox + x) for x in strips_of(device)]
     last = len(strips) - 1
     for index, x in enumerate(strips):
         if index in (0, last):
@@ -536,8 +545,8 @@ STRAP_WIDTH = 2.0
 STRAPS = {
     (3, 4): ("vcas", 104.0),
     (4, 4): ("gate_b", 140.0),
-    (5, 4): ("range", 172.0),
-    (6, 4): ("vgate", 204.0),
+    (5, 4): ("range", 160.5),
+    (6, 4): ("vgate", 196.0),
 }
 
 
@@ -561,15 +570,26 @@ def turned(device_cell, name):
     return cell
 
 
-def heads(device_cell, origin):
-    """The two met1 contact heads of a generated resistor, west or south first."""
+def heads(device_cell, origin, least=0.5):
+    """The two met1 contact heads of a generated resistor, west or south first,
+    each widened to least so that a via stack fits on it."""
     found = sorted(boxes(device_cell, "met1"), key=lambda box: (box[0] + box[1]))
-    return moved(found[0], origin), moved(found[-1], origin)
+    widened = []
+    for box in (found[0], found[-1]):
+        x0, y0, x1, y1 = moved(box, origin)
+        if x1 - x0 < least:
+            grow = (least - (x1 - x0)) / 2
+            x0, x1 = snap(x0 - grow), snap(x1 + grow)
+        if y1 - y0 < least:
+            grow = (least - (y1 - y0)) / 2
+            y0, y1 = snap(y0 - grow), snap(y1 + grow)
+        widened.append((x0, y0, x1, y1))
+    return tuple(widened)
 
 
 def channel(cell, generated, east_join):
     """Tracks, bypass straps, Rgb and the vcas and gate_b drops."""
-    starts = {"vgate": GATE_BIAS_END, "range": STRAPS[(5, 4)][1], "vcas": VCAS_STACK[0],
+    starts = {"vgate": GATE_BIAS_END, "range": PASS_X - GATE_DROP[0], "vcas": VCAS_STACK[0],
               "gate_b": GATE_B_STACK[0]}
     ends = {"vgate": EAST, "range": RANGE_END, "vcas": EAST, "gate_b": GATE_B_END}
     for name, start in starts.items():
@@ -596,9 +616,6 @@ def channel(cell, generated, east_join):
     cut_fill(cell, "met1", "met2", east[0], max(east[1], y0), east[2], min(east[3], y1))
 
 
-GATE_BIAS_END = 101.0
-RANGE_END     = 205.0
-GATE_B_END    = 170.0
 
 
 def drain_and_supply(cell, generated):
@@ -614,7 +631,7 @@ def drain_and_supply(cell, generated):
     device = generated[BLEED.name]
     ox, oy = BLEED_ORIGIN
     place(cell, device, BLEED_ORIGIN)
-    strips = [snap(ox + x) for x in fingers(device)]
+    strips = [snap(ox + x) for x in strips_of(device)]
     for index, x in enumerate(strips):
         strip_vias(cell, x, oy + 0.95, oy + 5.71)
         if index % 2 == 0:
@@ -662,6 +679,269 @@ def drain_and_supply(cell, generated):
 
 
 # ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+# Each switch sits in a met2 frame on its ring, fed by vias on all four
+# sides. The gate leaves the west side in met1 and drops to the range track,
+# sources and drains leave over the frame in met3 or met4, and a met3 drop
+# takes each vss frame down across the tracks to the rail.
+
+SWITCH_Y     = F + 20.1
+FRAME_OUT    = 0.8
+GATE_DROP    = (1.6, 1.2)       # gate line west of the ring, into the range track
+PASS_X       = 158.5
+SELECT_X     = 167.0
+BLEED_OFF_X  = 172.0
+SHUNT_X      = 177.5
+LOW_X        = 214.0
+SHUNT_LINE   = (SWITCH_Y + 7.9, SWITCH_Y + 8.9)
+DROP_WIDTH   = 1.2
+FRAME_DROPS  = {"select": (166.2,), "bleed_off": (171.5,), "shunt": (180.0, 186.0), "low": (215.5,)}
+FEEDBACK_GATE_LINE = (222.6, 223.6)
+
+
+def line_cuts(length):
+    """mcons in one line of this length on a ring side."""
+    return int((length + 0.19) / 0.36)
+
+
+def switch_frame(cell, device, origin):
+    """Frame, west-side ties and the gate bar, out to the gate drop."""
+    place(cell, device, origin)
+    west, south, east, north = ring_frame(device, origin)
+    bottom, top = split_pads(device, origin)
+    pad_low, pad_high = bottom[0][1], bottom[0][3]
+
+    # Ring contacts on all four sides, the west side above the gate exit
+    low = snap(pad_high + 0.14)
+    corner = 0.3
+    for y in (south, north):
+        length = east - west - 2 * corner
+        cut_array(cell, "li", "met1", snap((west + east) / 2), y, line_cuts(length), 1)
+    length = north - south - 2 * corner
+    cut_array(cell, "li", "met1", east, snap((south + north) / 2), 1, line_cuts(length))
+    length = north - corner - low - 0.1
+    cut_array(cell, "li", "met1", west, snap((low + 0.1 + north - corner) / 2), 1, line_cuts(length))
+    rectangle(cell, "met1", west - 0.115, low, west + 0.115, north + 0.115)
+
+    # Ring metal widened outward into the frame
+    out = FRAME_OUT
+    metal = [(west - out, south - out, east + out, south + 0.115),
+             (west - out, north - 0.115, east + out, north + out),
+             (east - 0.115, south - out, east + out, north + out),
+             (west - out, south - out, west + 0.115, pad_low - 0.14),
+             (west - out, low, west + 0.115, north + out)]
+    for box in metal:
+        rectangle(cell, "met1", *box)
+    rectangle(cell, "met2", west - out, south - out, east + out, south + 0.115)
+    rectangle(cell, "met2", west - out, north - 0.115, east + out, north + out)
+    rectangle(cell, "met2", east - 0.115, south - out, east + out, north + out)
+    rectangle(cell, "met2", west - out, south - out, west + 0.115, north + out)
+    vias = [(west - out, south - out, east + out, south + 0.115),
+            (west - out, north - 0.115, east + out, north + out),
+            (east - 0.115, south + 0.315, east + out, north - 0.315),
+            (west - out, low, west + 0.115, north - 0.315)]
+    for box in vias:
+        cut_fill(cell, "met1", "met2", *box)
+
+    # Gate: the fingers joined in poly under the bottom pads, a met1 bar
+    # over those pads, and the top pads joined or stretched to least area
+    if len(bottom) > 1 or len(top) > 1:
+        fingers_poly = [box for box in boxes(device, "poly") if box[3] - box[1] > 3]
+        reach = max(box[1] for box in fingers_poly) + 0.02
+        x0 = min(box[0] for box in boxes(device, "poly"))
+        x1 = max(box[2] for box in fingers_poly)
+        rectangle(cell, "poly", origin[0] + x0, bottom[0][1] - 0.05, origin[0] + x1, origin[1] + reach)
+        rectangle(cell, "met1", top[0][0], top[0][1], top[-1][2], top[0][3])
+    else:
+        rectangle(cell, "met1", top[0][0], top[0][1], top[0][2], top[0][3] + 0.1)
+    gate_x = (west - GATE_DROP[0], west - GATE_DROP[1])
+    rectangle(cell, "met1", gate_x[0], pad_low, bottom[-1][2], pad_high)
+    rectangle(cell, "met1", gate_x[0], track("range")[0], gate_x[1], pad_high)
+    cut_fill(cell, "met1", "met2", gate_x[0], track("range")[0], gate_x[1], track("range")[1])
+    return west, south, east, north
+
+
+def frame_drop(cell, x, south):
+    """A vss frame's south side down to the rail."""
+    box = (x, RAIL[1] - 0.5, x + DROP_WIDTH, south + 0.115)
+    rectangle(cell, "met3", *box)
+    cut_fill(cell, "met2", "met3", x, south - FRAME_OUT, x + DROP_WIDTH, south + 0.115)
+
+
+def small_strip_via(cell, x, y, upper="met3"):
+    """Via stack on a narrow strip, pads stretched along it."""
+    cut_array(cell, "met1", "met2", x, y, 1, 1)
+    rectangle(cell, "met2", x - 0.14, y - 0.25, x + 0.14, y + 0.25)
+    cut_array(cell, "met2", "met3", x, y, 1, 1)
+    if upper == "met4":
+        rectangle(cell, "met3", x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+        cut_array(cell, "met3", "met4", x, y, 1, 1)
+
+
+def banded(cell, device, origin):
+    """Sources on a lower met2 band and drains on an upper one, both cut up to met3."""
+    ox, oy = origin
+    strips = [snap(ox + x) for x in strips_of(device)]
+    for index, x in enumerate(strips):
+        low, high = (0.9, 3.05) if index % 2 == 0 else (3.45, 5.6)
+        cut_fill(cell, "met1", "met2", x - 0.13, oy + low, x + 0.13, oy + high)
+    source = (strips[0] - 0.2, oy + 0.9, strips[-1] + 0.2, oy + 3.05)
+    drain = (strips[1] - 0.2, oy + 3.45, strips[-2] + 0.2, oy + 5.6)
+    for box in (source, drain):
+        rectangle(cell, "met2", *box)
+        cut_fill(cell, "met2", "met3", box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1)
+        rectangle(cell, "met3", box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1)
+    return source, drain
+
+
+def switches(cell, generated):
+    small = generated[SMALL_SWITCH.name]
+
+    # Mpass: vcas to gate_b, its ring and frame on vcas
+    device = generated[PASS.name]
+    origin = (PASS_X, SWITCH_Y)
+    west, south, east, north = switch_frame(cell, device, origin)
+    source, drain = banded(cell, device, origin)
+    leg = (west - 1.0, west - 0.2)
+    rectangle(cell, "met3", leg[0], source[1] + 0.1, source[0] + 0.5, source[3] - 0.1)
+    rectangle(cell, "met3", leg[0], track("vcas")[0], leg[1], source[3] - 0.1)
+    cut_fill(cell, "met2", "met3", leg[0], track("vcas")[0], leg[1], track("vcas")[1])
+    cut_fill(cell, "met2", "met3", leg[0], source[1] + 0.1, leg[1], source[3] - 0.1)
+    leg = (east + 0.2, east + 1.0)
+    rectangle(cell, "met3", drain[2] - 0.5, drain[1] + 0.1, leg[1], drain[3] - 0.1)
+    rectangle(cell, "met3", leg[0], track("gate_b")[0], leg[1], drain[3] - 0.1)
+    cut_fill(cell, "met2", "met3", leg[0], track("gate_b")[0], leg[1], track("gate_b")[1])
+
+    # Msel: gate_b to vss, the source bridged to the ring
+    origin = (SELECT_X, SWITCH_Y)
+    west, south, east, north = switch_frame(cell, small, origin)
+    source_x, drain_x = (snap(SELECT_X + x) for x in strips_of(small))
+    rectangle(cell, "met1", west - 0.115, south + 1.2, source_x + 0.115, south + 2.2)
+    small_strip_via(cell, drain_x, south + 2.45)
+    rectangle(cell, "met3", drain_x - 0.2, track("gate_b")[0], drain_x + 0.2, south + 2.7)
+    cut_fill(cell, "met2", "met3", drain_x - 0.2, track("gate_b")[0], drain_x + 0.2, track("gate_b")[1])
+    for x in FRAME_DROPS["select"]:
+        frame_drop(cell, x, south)
+
+    # Mbleed_off: vdd to bleed_gate
+    origin = (BLEED_OFF_X, SWITCH_Y)
+    west, south, east, north = switch_frame(cell, small, origin)
+    source_x, drain_x = (snap(BLEED_OFF_X + x) for x in strips_of(small))
+    small_strip_via(cell, source_x, south + 1.15, upper="met4")
+    rectangle(cell, "met4", source_x - 0.2, south + 0.9, source_x + 0.2, BLEED_GATE_LINE[1])
+    small_strip_via(cell, drain_x, south + 2.45)
+    rectangle(cell, "met3", drain_x - 0.2, south + 2.2, drain_x + 0.2, VDD_BAND[0] + 0.5)
+    rectangle(cell, "met4", BLEED_GATE_X, BLEED_GATE_LINE[0], BLEED_GATE_EAST, BLEED_GATE_LINE[1])
+    for x in FRAME_DROPS["bleed_off"]:
+        frame_drop(cell, x, south)
+
+    # Mshunt: shunt_mid from Rshunt to the shunt pin
+    device = generated[SHUNT_SWITCH.name]
+    origin = (SHUNT_X, SWITCH_Y)
+    west, south, east, north = switch_frame(cell, device, origin)
+    source, drain = banded(cell, device, origin)
+    jog = (east + 1.0, east + 2.0)
+    rectangle(cell, "met3", source[2] - 0.5, source[1] + 0.1, jog[1], source[3] - 0.1)
+    rectangle(cell, "met3", jog[0], source[1] + 0.1, jog[1], SHUNT_LINE[1])
+    rectangle(cell, "met3", jog[0], SHUNT_LINE[0], EAST, SHUNT_LINE[1])
+    for x in FRAME_DROPS["shunt"]:
+        frame_drop(cell, x, south)
+    shunt_mid = (drain[2] - 1.5, drain[1] + 0.1, drain[2] - 0.2, drain[3] - 0.1)
+    cut_fill(cell, "met3", "met4", *shunt_mid)
+    rectangle(cell, "met4", shunt_mid[0], SHUNT_MID_LINE[0], SHUNT_MID_X[1], SHUNT_MID_LINE[1])
+    rectangle(cell, "met4", shunt_mid[0], shunt_mid[1], shunt_mid[2], SHUNT_MID_LINE[1])
+    shunt_rise = SHUNT_MID_X
+
+    # Mlow: low_mid from Rlow to feedback_gate down the east edge
+    device = generated[LOW_SWITCH.name]
+    origin = (LOW_X, SWITCH_Y)
+    west, south, east, north = switch_frame(cell, device, origin)
+    source, drain = banded(cell, device, origin)
+    rectangle(cell, "met3", source[2] - 0.5, source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
+    cut_fill(cell, "met3", "met4", FEEDBACK_GATE_LINE[0], source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
+    rectangle(cell, "met4", FEEDBACK_GATE_LINE[0], FEEDBACK_GATE_Y[0], FEEDBACK_GATE_LINE[1], source[3] - 0.1)
+    for x in FRAME_DROPS["low"]:
+        frame_drop(cell, x, south)
+    low_mid = (drain[0] + 0.2, drain[1] + 0.1, drain[2] - 0.2, drain[3] - 0.1)
+    cut_fill(cell, "met3", "met4", *low_mid)
+    return shunt_rise, low_mid
+
+
+BLEED_GATE_X   = 137.14
+BLEED_GATE_EAST = 193.8
+SHUNT_MID_LINE = (SWITCH_Y + 4.0, SWITCH_Y + 5.0)
+SHUNT_MID_X    = (195.0, 196.2)
+FEEDBACK_GATE_Y = (3 * MIM_PITCH + 10.0, 3 * MIM_PITCH + 20.0)
+GATE_BIAS_END = 101.0
+RANGE_END     = LOW_X - GATE_DROP[0] + 0.4
+GATE_B_END    = SELECT_X + 1.6
+
+
+# ------------------------------------------------------------------------------
+# Spare slot resistors
+# ------------------------------------------------------------------------------
+# The top row's east slot holds the range and bleed gate resistors, standing,
+# with their pins on the east edge, and the low-range and shunt resistors
+# under Cfd, whose plates give them feedback_drain.
+
+RES_Y        = TOP_Y + 1.2
+BLEED_RES_X  = 192.6
+SHUNT_RES_X  = 195.4
+RANGE_RES_X  = 204.2
+LOW_RES_X    = 214.0
+LOW_GAIN_LINE = (TOP_Y + 26.0, TOP_Y + 27.0)
+VBLEED_LINE  = (TOP_Y + 28.4, TOP_Y + 29.2)
+FEEDBACK_TAB = (TOP_Y + 9.0, TOP_Y + 11.0)
+
+
+def spare_slot(cell, generated, shunt_rise, low_mid):
+    # Rbleed: bleed_gate down to the bleed line, vbleed up to the pin
+    device = generated[BLEED_RES.name]
+    origin = (BLEED_RES_X, RES_Y)
+    place(cell, device, origin)
+    south, north = heads(device, origin)
+    stack_fill(cell, "met1", "met4", *south)
+    rectangle(cell, "met4", south[0], BLEED_GATE_LINE[0], south[2], south[3])
+    stack_fill(cell, "met1", "met2", *north)
+    rectangle(cell, "met2", north[0], north[1], north[2], VBLEED_LINE[1])
+    rectangle(cell, "met2", north[0], VBLEED_LINE[0], EAST, VBLEED_LINE[1])
+
+    # Rshunt: shunt_mid down to Mshunt, feedback_drain to Cfd
+    device = generated[SHUNT_RES.name]
+    origin = (SHUNT_RES_X, RES_Y)
+    place(cell, device, origin)
+    south, north = heads(device, origin)
+    stack_fill(cell, "met1", "met4", *south)
+    rectangle(cell, "met4", shunt_rise[0], SHUNT_MID_LINE[0], shunt_rise[1], south[3])
+    stack_fill(cell, "met1", "met3", *north)
+    rectangle(cell, "met3", COLUMNS * MIM_PITCH - 2 * MIM_PITCH + MIM_PLATE - 0.5, FEEDBACK_TAB[0],
+              north[2], FEEDBACK_TAB[1])
+    rectangle(cell, "met3", north[0], north[1], north[2], FEEDBACK_TAB[1])
+
+    # Rrange: range down to its track, low_gain up to the pin
+    device = generated[RANGE_RES.name]
+    origin = (RANGE_RES_X, RES_Y)
+    place(cell, device, origin)
+    south, north = heads(device, origin)
+    stack_fill(cell, "met1", "met4", *south)
+    rectangle(cell, "met4", south[0], track("range")[0], south[2], south[3])
+    drop_to_track(cell, south[0], south[2], "range")
+    stack_fill(cell, "met1", "met2", *north)
+    rectangle(cell, "met2", north[0], LOW_GAIN_LINE[0], EAST, LOW_GAIN_LINE[1])
+
+    # Rlow: low_mid down to Mlow, feedback_drain up to Cfd
+    device = generated[LOW_RES.name]
+    origin = (LOW_RES_X, RES_Y)
+    place(cell, device, origin)
+    south, north = heads(device, origin)
+    stack_fill(cell, "met1", "met4", *south)
+    rectangle(cell, "met4", low_mid[0], low_mid[1], low_mid[2], south[3])
+    stack_fill(cell, "met1", "met3", *north)
+    rectangle(cell, "met3", north[0], north[1], north[2], TOP_Y + MIM_PITCH + 0.5)
+
+
+# ------------------------------------------------------------------------------
 # LNA cell
 # ------------------------------------------------------------------------------
 
@@ -682,8 +962,40 @@ def lna(folder=ROOT / "build" / "layout" / "lna_devices"):
     vss_plates(cell, cascode_east + SIDE_REACH)
     channel(cell, generated, east_join)
     drain_and_supply(cell, generated)
+    shunt_rise, low_mid = switches(cell, generated)
+    spare_slot(cell, generated, shunt_rise, low_mid)
 
-    pins = {}
+    # Pin tabs on the plates at the east edge
+    top_row = TOP_Y + MIM_PITCH
+    east_plate = (COLUMNS - 1) * MIM_PITCH
+    tabs = {
+        "drain":          ("met4", (east_plate + MIM_PLATE - 1.4, top_row + 18.0, EAST, top_row + 26.0)),
+        "feedback_drain": ("met3", (east_plate + MIM_PLATE - 0.5, top_row + 4.0, EAST, top_row + 12.0)),
+        "feedback_gate":  ("met3", (east_plate + MIM_PLATE - 0.5, FEEDBACK_GATE_Y[0], EAST, FEEDBACK_GATE_Y[1])),
+    }
+    for layer, box in tabs.values():
+        rectangle(cell, layer, *box)
+    cut_fill(cell, "met3", "met4", FEEDBACK_GATE_LINE[0], FEEDBACK_GATE_Y[0], FEEDBACK_GATE_LINE[1],
+             FEEDBACK_GATE_Y[1])
+
+    def middle(span):
+        return snap((span[0] + span[1]) / 2)
+
+    edge = EAST - 0.5
+    pins = {
+        "in":             ("met3", (WEST + 0.5, 2 * MIM_PITCH + MIM_PLATE / 2)),
+        "src":            ("met3", (WEST + 0.5, middle(SOURCE_STRAP))),
+        "drain":          ("met4", (edge, middle(tabs["drain"][1][1::2]))),
+        "feedback_drain": ("met3", (edge, middle(tabs["feedback_drain"][1][1::2]))),
+        "feedback_gate":  ("met3", (edge, middle(FEEDBACK_GATE_Y))),
+        "shunt":          ("met3", (edge, middle(SHUNT_LINE))),
+        "low_gain":       ("met2", (edge, middle(LOW_GAIN_LINE))),
+        "vgate":          ("met2", (edge, TRACKS["vgate"])),
+        "vcas":           ("met2", (edge, TRACKS["vcas"])),
+        "vbleed":         ("met2", (edge, middle(VBLEED_LINE))),
+        "vdd":            ("met3", (edge, middle(VDD_BAND))),
+        "vss":            ("met3", (edge, middle(RAIL))),
+    }
     for name, (layer, (x, y)) in pins.items():
         shapes.label(cell, layer, name, x, y)
     return cell, pins
