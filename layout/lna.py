@@ -153,8 +153,22 @@ RAIL          = (F - 0.4, F + 14.0)
 RAIL_WEST     = 86.8            # where the rail leaves the input plate
 RAIL_DROP     = 95.6            # east of Cin's capm, the rail meets the bypass plates
 RAIL_STEP     = GATE_STACK[1] + 0.4
+RAIL_METAL2   = F + 0.1         # met2 keeps clear of the capm below (capm.11)
+RAIL_VIA_ROWS = 3
+BYPASS_COLUMNS = (3, 4, 5, 6)   # vss bottom plates under the rail
 WRAP_EAST     = 4.6             # cascode plate down to the input plate, west of the mid bands
 ROOF_VIA_ROWS = 2
+
+# Ring sizes between the centre lines of the generated guard rings, checked
+# against the generated cells because ground_paths works from them
+RING_SIZES = {
+    "lna_input_row":    (82.74, 6.57),
+    "lna_cascode_a":    (25.14, 6.57),
+    "lna_cascode_b":    (30.9, 6.57),
+    "lna_small_switch": (1.58, 3.57),
+    "lna_low_switch":   (5.94, 6.57),
+    "lna_shunt_switch": (12.66, 6.57),
+}
 
 # Ties, from the ring's centre lines
 ISLAND_STEP   = 4               # a tie at every fourth strip on the north and south sides
@@ -166,7 +180,7 @@ INPUT_EAST_TIE    = (0.765, 6.21)
 CASCODE_FREE_TIE  = (0.3, 6.3)
 CASCODE_JOIN_TIE  = (0.765, 6.21)
 CASCODE_WEST_TIE = (0.34, 5.805)
-CASCODE_GAP   = CASCODE_B_X - CASCODE_A_X - 25.14
+CASCODE_GAP   = CASCODE_B_X - CASCODE_A_X - RING_SIZES["lna_cascode_a"][0]
 GAP_INNER     = 0.1             # keeps the shared tie under 3 um of met1 (met1.3b)
 
 # Sheet and via figures for ground_paths
@@ -287,16 +301,6 @@ def side_tie(cell, x, y0, y1, outward):
     cut_fill(cell, "met2", "met3", *vias)
 
 
-def side_cuts(y0, y1, x0=None, x1=None, outward=1):
-    """Cut counts of a side tie, as side_tie draws it."""
-    li, _, vias = side_boxes(0.0, y0, y1, outward)
-    if x0 is not None:
-        li, vias = (x0, y0, x1, y1), (x0, y0, x1, y1)
-    return {"mcon": fill_count("li", "met1", li[2] - li[0], y1 - y0),
-            "via": fill_count("met1", "met2", vias[2] - vias[0], y1 - y0),
-            "via2": fill_count("met2", "met3", vias[2] - vias[0], y1 - y0)}
-
-
 # ------------------------------------------------------------------------------
 # Input row
 # ------------------------------------------------------------------------------
@@ -306,11 +310,10 @@ def side_cuts(y0, y1, x0=None, x1=None, outward=1):
 PAIRS = "babbbab" * 12
 
 
-def input_islands(strips):
-    """Strip indices of the south ties (drains) and the north ties (sources)."""
-    south = list(range(2, len(strips) - 5, ISLAND_STEP))
-    north = list(range(3, len(strips) - 5, ISLAND_STEP))
-    return south, north
+def island_strips(count):
+    """Strip indices of the south ties (drains) and the north ties (sources) of a
+    row of count strips."""
+    return list(range(2, count - 5, ISLAND_STEP)), list(range(3, count - 5, ISLAND_STEP))
 
 
 def input_row(cell, device):
@@ -355,7 +358,7 @@ def input_row(cell, device):
     rectangle(cell, "met1", strips[-2] - 0.115, strip_high - 0.085, strips[-1] + 0.115, final[3])
 
     # Ring ties
-    south, north = input_islands(strips)
+    south, north = island_strips(len(strips))
     holes = []
     for index in south:
         island(cell, strips[index], ring_south)
@@ -415,10 +418,11 @@ def cascode(cell, device, origin, mid_band):
     # Island ties on the north and south sides
     _, south, _, north = ring_frame(device, origin)
     holes = []
-    for index in range(2, last - 4, ISLAND_STEP):
+    south_strips, north_strips = island_strips(len(strips))
+    for index in south_strips:
         island(cell, strips[index], south)
         holes.append(island_hole(strips[index], south))
-    for index in range(3, last - 4, ISLAND_STEP):
+    for index in north_strips:
         island(cell, strips[index], north)
         holes.append(island_hole(strips[index], north))
     return strips, bottom, top, holes
@@ -508,6 +512,18 @@ def vss_plates(cell, cascode_east):
     rectangle(cell, "met3", RAIL_WEST, RAIL_STEP, RAIL_DROP + 1.0, RAIL[1])
     rectangle(cell, "met3", RAIL_WEST, INPUT_PLATE[0], ROOF_EAST + 1.0, RAIL[1])
     rectangle(cell, "met3", RAIL_DROP, RAIL[0], EAST, RAIL[1])
+    rectangle(cell, "met2", RAIL_DROP, RAIL_METAL2, EAST, RAIL[1])
+    for row in range(RAIL_VIA_ROWS):
+        y = RAIL_METAL2 + 1.0 + row * 4.0
+        cut_fill(cell, "met2", "met3", RAIL_DROP + 0.5, y, EAST - 0.5, y + 0.8)
+
+    # The bypass bottom plates joined over their full height, so that they
+    # carry the rail's current alongside it
+    row = len(FIELD_ROWS) - 1
+    for column in BYPASS_COLUMNS[:-1]:
+        x = column * MIM_PITCH + MIM_PLATE
+        rectangle(cell, "met3", x - 0.5, row * MIM_PITCH, x + MIM_PITCH - MIM_PLATE + 0.5,
+                  row * MIM_PITCH + MIM_PLATE)
 
 
 # ------------------------------------------------------------------------------
@@ -695,14 +711,22 @@ BLEED_OFF_X  = 172.0
 SHUNT_X      = 177.5
 LOW_X        = 214.0
 SHUNT_LINE   = (SWITCH_Y + 7.9, SWITCH_Y + 8.9)
-DROP_WIDTH   = 1.2
-FRAME_DROPS  = {"select": (166.2,), "bleed_off": (171.5,), "shunt": (180.0, 186.0), "low": (215.5,)}
+FRAME_DROPS  = {"select": (164.9, 169.2), "bleed_off": (171.2, 174.38), "shunt": (177.0, 190.5),
+                "low": (213.5, 220.5)}
 FEEDBACK_GATE_LINE = (222.6, 223.6)
 
 
-def line_cuts(length):
-    """mcons in one line of this length on a ring side."""
-    return int((length + 0.19) / 0.36)
+RING_CORNER  = 0.3
+RING_LI_OUT  = 0.6
+
+
+def contact_boxes(west, south, east, north, low):
+    """li boxes of a switch ring's contacts: south, north, east, west."""
+    corner, out = RING_CORNER, RING_LI_OUT
+    return [(west + corner, south - out, east - corner, south + 0.085),
+            (west + corner, north - 0.085, east - corner, north + out),
+            (east - 0.085, south + corner, east + out, north - corner),
+            (west - out, low + 0.1, west + 0.085, north - corner)]
 
 
 def switch_frame(cell, device, origin):
@@ -712,16 +736,12 @@ def switch_frame(cell, device, origin):
     bottom, top = split_pads(device, origin)
     pad_low, pad_high = bottom[0][1], bottom[0][3]
 
-    # Ring contacts on all four sides, the west side above the gate exit
+    # Ring contacts on all four sides, on li widened out of the ring, the
+    # west side's above the gate exit
     low = snap(pad_high + 0.14)
-    corner = 0.3
-    for y in (south, north):
-        length = east - west - 2 * corner
-        cut_array(cell, "li", "met1", snap((west + east) / 2), y, line_cuts(length), 1)
-    length = north - south - 2 * corner
-    cut_array(cell, "li", "met1", east, snap((south + north) / 2), 1, line_cuts(length))
-    length = north - corner - low - 0.1
-    cut_array(cell, "li", "met1", west, snap((low + 0.1 + north - corner) / 2), 1, line_cuts(length))
+    for box in contact_boxes(west, south, east, north, low):
+        rectangle(cell, "li", *box)
+        cut_fill(cell, "li", "met1", *box)
     rectangle(cell, "met1", west - 0.115, low, west + 0.115, north + 0.115)
 
     # Ring metal widened outward into the frame
@@ -762,11 +782,11 @@ def switch_frame(cell, device, origin):
     return west, south, east, north
 
 
-def frame_drop(cell, x, south):
-    """A vss frame's south side down to the rail."""
-    box = (x, RAIL[1] - 0.5, x + DROP_WIDTH, south + 0.115)
-    rectangle(cell, "met3", *box)
-    cut_fill(cell, "met2", "met3", x, south - FRAME_OUT, x + DROP_WIDTH, south + 0.115)
+def frame_drop(cell, span, west, east, south):
+    """A vss frame's south side down to the rail, its vias where the frame is."""
+    rectangle(cell, "met3", span[0], RAIL[1] - 0.5, span[1], south + 0.115)
+    cut_fill(cell, "met2", "met3", max(span[0], west - FRAME_OUT), south - FRAME_OUT,
+             min(span[1], east + FRAME_OUT), south + 0.115)
 
 
 def small_strip_via(cell, x, y, upper="met3"):
@@ -819,10 +839,11 @@ def switches(cell, generated):
     source_x, drain_x = (snap(SELECT_X + x) for x in strips_of(small))
     rectangle(cell, "met1", west - 0.115, south + 1.2, source_x + 0.115, south + 2.2)
     small_strip_via(cell, drain_x, south + 2.45)
-    rectangle(cell, "met3", drain_x - 0.2, track("gate_b")[0], drain_x + 0.2, south + 2.7)
-    cut_fill(cell, "met2", "met3", drain_x - 0.2, track("gate_b")[0], drain_x + 0.2, track("gate_b")[1])
-    for x in FRAME_DROPS["select"]:
-        frame_drop(cell, x, south)
+    leg = (east + FRAME_OUT + 0.3, east + FRAME_OUT + 0.7)
+    rectangle(cell, "met3", drain_x - 0.2, south + 2.2, leg[1], south + 2.7)
+    rectangle(cell, "met3", leg[0], track("gate_b")[0], leg[1], south + 2.7)
+    cut_fill(cell, "met2", "met3", leg[0], track("gate_b")[0], leg[1], track("gate_b")[1])
+    frame_drop(cell, FRAME_DROPS["select"], west, east, south)
 
     # Mbleed_off: vdd to bleed_gate
     origin = (BLEED_OFF_X, SWITCH_Y)
@@ -833,8 +854,7 @@ def switches(cell, generated):
     small_strip_via(cell, drain_x, south + 2.45)
     rectangle(cell, "met3", drain_x - 0.2, south + 2.2, drain_x + 0.2, VDD_BAND[0] + 0.5)
     rectangle(cell, "met4", BLEED_GATE_X, BLEED_GATE_LINE[0], BLEED_GATE_EAST, BLEED_GATE_LINE[1])
-    for x in FRAME_DROPS["bleed_off"]:
-        frame_drop(cell, x, south)
+    frame_drop(cell, FRAME_DROPS["bleed_off"], west, east, south)
 
     # Mshunt: shunt_mid from Rshunt to the shunt pin
     device = generated[SHUNT_SWITCH.name]
@@ -845,8 +865,7 @@ def switches(cell, generated):
     rectangle(cell, "met3", source[2] - 0.5, source[1] + 0.1, jog[1], source[3] - 0.1)
     rectangle(cell, "met3", jog[0], source[1] + 0.1, jog[1], SHUNT_LINE[1])
     rectangle(cell, "met3", jog[0], SHUNT_LINE[0], EAST, SHUNT_LINE[1])
-    for x in FRAME_DROPS["shunt"]:
-        frame_drop(cell, x, south)
+    frame_drop(cell, FRAME_DROPS["shunt"], west, east, south)
     shunt_mid = (drain[2] - 1.5, drain[1] + 0.1, drain[2] - 0.2, drain[3] - 0.1)
     cut_fill(cell, "met3", "met4", *shunt_mid)
     rectangle(cell, "met4", shunt_mid[0], SHUNT_MID_LINE[0], SHUNT_MID_X[1], SHUNT_MID_LINE[1])
@@ -861,8 +880,7 @@ def switches(cell, generated):
     rectangle(cell, "met3", source[2] - 0.5, source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
     cut_fill(cell, "met3", "met4", FEEDBACK_GATE_LINE[0], source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
     rectangle(cell, "met4", FEEDBACK_GATE_LINE[0], FEEDBACK_GATE_Y[0], FEEDBACK_GATE_LINE[1], source[3] - 0.1)
-    for x in FRAME_DROPS["low"]:
-        frame_drop(cell, x, south)
+    frame_drop(cell, FRAME_DROPS["low"], west, east, south)
     low_mid = (drain[0] + 0.2, drain[1] + 0.1, drain[2] - 0.2, drain[3] - 0.1)
     cut_fill(cell, "met3", "met4", *low_mid)
     return shunt_rise, low_mid
@@ -875,7 +893,7 @@ SHUNT_MID_X    = (195.0, 196.2)
 FEEDBACK_GATE_Y = (3 * MIM_PITCH + 10.0, 3 * MIM_PITCH + 20.0)
 GATE_BIAS_END = 101.0
 RANGE_END     = LOW_X - GATE_DROP[0] + 0.4
-GATE_B_END    = SELECT_X + 1.6
+GATE_B_END    = SELECT_X + 3.3
 
 
 # ------------------------------------------------------------------------------
@@ -942,12 +960,163 @@ def spare_slot(cell, generated, shunt_rise, low_mid):
 
 
 # ------------------------------------------------------------------------------
+# Ground paths
+# ------------------------------------------------------------------------------
+# Resistance from each vss ring and bypass plate to the vss pin, worked out
+# from the constants that draw the mesh. A ring's sides are taken in parallel,
+# each through its own ties, and the straps from the ring's far end. A via
+# array counts its cuts in parallel but never below VIA_ARRAY_OHMS. Metals
+# stacked with rows of vias along them count as parallel sheets.
+
+def array(layer, cuts):
+    return max(VIA_ARRAY_OHMS, CUT_OHMS[layer] / cuts)
+
+
+def strap(length, **widths):
+    """A strap of this length, its width on each metal."""
+    return length / sum(width / SHEET[layer] for layer, width in widths.items() if width > 0)
+
+
+def parallel(*ohms):
+    return 1.0 / sum(1.0 / value for value in ohms)
+
+
+def side_tie_ohms(tie, outward=1):
+    li, _, vias = side_boxes(0.0, tie[0], tie[1], outward)
+    height = tie[1] - tie[0]
+    return (array("mcon", fill_count("li", "met1", li[2] - li[0], height))
+            + array("via", fill_count("met1", "met2", vias[2] - vias[0], height))
+            + array("via2", fill_count("met2", "met3", vias[2] - vias[0], height)))
+
+
+def island_ohms(count):
+    one = array("mcon", ISLAND_CUTS["mcon"]) + array("via", ISLAND_CUTS["via"]) + array("via2", ISLAND_CUTS["via2"])
+    return one / count
+
+
+def rail_ohms(x, widths):
+    """From x along the rail, with the bypass plates beside it, to the pin."""
+    plates_east = BYPASS_COLUMNS[-1] * MIM_PITCH + MIM_PLATE
+    rail = widths.get("rail", RAIL[1] - RAIL[0])
+    plates = widths.get("bypass plates", MIM_PLATE - (FIELD_TOP - RAIL[0]))
+    metal2 = min(rail, RAIL[1] - RAIL_METAL2)
+    ohms = strap(max(plates_east - x, 0.0), met3=rail + plates, met2=metal2)
+    return ohms + strap(EAST - max(x, plates_east), met3=rail, met2=metal2)
+
+
+def mesh_ohms(widths):
+    """Link from the input plate's east end to the rail, and the rail."""
+    link = strap(RAIL_DROP - INPUT_PLATE_EAST, met3=widths.get("link", RAIL[1] - RAIL_STEP))
+    return link + rail_ohms(RAIL_DROP, widths)
+
+
+def roof_ohms(x, widths):
+    return strap(ROOF_EAST - x, met4=widths.get("roof", ROOF[1] - ROOF[0]))
+
+
+def switch_ohms(name, x, span, widths):
+    """A switch ring through its frame and drop to the rail."""
+    width, height = RING_SIZES[name]
+    out = FRAME_OUT
+    band = out + 0.115
+    frame = widths.get("frame", band)
+    low = 0.765                 # the west side's ties start above the gate exit
+    contacts = [fill_count("li", "met1", box[2] - box[0], box[3] - box[1])
+                for box in contact_boxes(0.0, 0.0, width, height, low)]
+
+    def side(mcons, via_width, via_height, route):
+        return (array("mcon", mcons) + array("via", fill_count("met1", "met2", via_width, via_height))
+                + strap(route, met2=frame))
+
+    south = side(contacts[0], width + 2 * out, band, 0.0)
+    north = side(contacts[1], width + 2 * out, band, (width + height) / 2)
+    east = side(contacts[2], band, height - 0.63, (width + height) / 2)
+    west = side(contacts[3], band, height - 0.315 - low, (width + height) / 2)
+    vias = fill_count("met2", "met3", min(span[1], x + width + out) - max(span[0], x - out), band)
+    drop = strap(SWITCH_Y - out - RAIL[1], met3=widths.get("drop", span[1] - span[0]))
+    return parallel(south, north, east, west) + array("via2", vias) + drop + rail_ohms((span[0] + span[1]) / 2, widths)
+
+
+STRAP_NAMES = ("input plate", "cascode plate", "roof", "link", "rail", "bypass plates", "frame", "drop")
+
+
+def ground_paths(widths=None):
+    """[(name, ohms)] of the worst path from each vss ring and bypass plate to
+    the vss pin. widths sets the width in um of named straps (STRAP_NAMES) in
+    place of the drawn ones, to see what a narrower strap costs."""
+    widths = dict(widths or {})
+    for name, width in widths.items():
+        if name not in STRAP_NAMES:
+            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
+        if not width > 0:
+            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    plate = widths.get("input plate", INPUT_PLATE[1] - INPUT_PLATE[0])
+    via3 = 2 * VIA_ARRAY_OHMS
+    paths = []
+
+    # M1: its sides into the input plate, which the roof doubles
+    width, height = RING_SIZES["lna_input_row"]
+    south, north = island_strips(round((width - 1.14) / FINGER_PITCH) + 1)
+    ties = parallel(island_ohms(len(south)), island_ohms(len(north)),
+                    side_tie_ohms(INPUT_WEST_TIE, -1), side_tie_ohms(INPUT_EAST_TIE))
+    x = INPUT_ORIGIN[0]
+    row = parallel(strap(INPUT_PLATE_EAST - x, met3=plate), via3 + roof_ohms(x, widths))
+    paths.append(("M1 ring", ties + row + mesh_ohms(widths)))
+
+    # Cascodes: their plate up into the roof and down into the input plate,
+    # or west along it and down the wrap into the input plate
+    gap = CASCODE_FREE_TIE[1] - CASCODE_FREE_TIE[0]
+    gap_tie = (array("mcon", fill_count("li", "met1", CASCODE_GAP + 0.17, gap))
+               + array("via", fill_count("met1", "met2", CASCODE_GAP + 2 * GAP_INNER, gap))
+               + array("via2", fill_count("met2", "met3", CASCODE_GAP + 2 * GAP_INNER, gap)))
+    for name, x, tie, outward in (("M2a ring", CASCODE_A_X, CASCODE_WEST_TIE, -1),
+                                  ("M2b ring", CASCODE_B_X, CASCODE_JOIN_TIE, 1)):
+        width, height = RING_SIZES["lna_cascode_a" if name == "M2a ring" else "lna_cascode_b"]
+        south, north = island_strips(round((width - 1.14) / FINGER_PITCH) + 1)
+        ties = parallel(island_ohms(len(south)), island_ohms(len(north)), side_tie_ohms(tie, outward), gap_tie)
+        over = via3 + roof_ohms(x, widths) + strap(INPUT_PLATE_EAST - ROOF_EAST, met3=plate)
+        around = (strap(x - WEST, met3=widths.get("cascode plate", CASCODE_PLATE[1] - CASCODE_PLATE[0]))
+                  + strap(CASCODE_PLATE[0] - INPUT_PLATE[1], met3=WRAP_EAST - WEST)
+                  + strap(INPUT_PLATE_EAST - WEST, met3=plate))
+        row = parallel(over, around)
+        paths.append((name, ties + row + mesh_ohms(widths)))
+
+    # Switches
+    for name, device, x, span in (("Msel ring", "lna_small_switch", SELECT_X, FRAME_DROPS["select"]),
+                                  ("Mbleed_off ring", "lna_small_switch", BLEED_OFF_X, FRAME_DROPS["bleed_off"]),
+                                  ("Mshunt ring", "lna_shunt_switch", SHUNT_X, FRAME_DROPS["shunt"]),
+                                  ("Mlow ring", "lna_low_switch", LOW_X, FRAME_DROPS["low"])):
+        paths.append((name, switch_ohms(device, x, span, widths)))
+
+    # Bypass plates: half a plate, then plate and bridge for each unit
+    # between, up into the rail
+    bridge = strap(MIM_PITCH - MIM_PLATE + 1.0, met3=BRIDGE)
+    square = strap(MIM_PLATE, met3=MIM_PLATE)
+    names = {CVCAS: "Cvcas", CSEL: "Csel", CRANGE: "Crange", CVGATE: "Cvgate"}
+    top_row = len(FIELD_ROWS) - 1
+    counted = {}
+    for (column, row), nets in sorted(FIELD.items(), key=lambda item: (item[0][0], -item[0][1])):
+        if nets not in names:
+            continue
+        counted[nets] = counted.get(nets, 0) + 1
+        label = names[nets] if nets != CRANGE else f"{names[nets]}{counted[nets]}"
+        ohms = square / 2 + (top_row - row) * (bridge + square)
+        paths.append((f"{label} plate", ohms + rail_ohms(column * MIM_PITCH + MIM_PLATE / 2, widths)))
+    return paths
+
+
+# ------------------------------------------------------------------------------
 # LNA cell
 # ------------------------------------------------------------------------------
 
 def lna(folder=ROOT / "build" / "layout" / "lna_devices"):
     """The lna cell and its pin table {name: (layer, (x, y))}."""
     generated = devices.generate(GENERATED, folder)
+    for name, (width, height) in RING_SIZES.items():
+        west, south, east, north = ring_frame(generated[name], (0.0, 0.0))
+        if abs(east - west - width) > 0.001 or abs(north - south - height) > 0.001:
+            raise devices.LayoutError(f"{name} has a {east - west} x {north - south} um ring, "
+                                      f"not the {width} x {height} um that ground_paths assumes")
     cell = gdstk.Cell("lna")
 
     # MIM field and the rows above the band
@@ -1005,3 +1174,6 @@ if __name__ == "__main__":
     cell, pins = lna()
     shapes.write_gds(cell, ROOT / "build" / "layout" / "lna.gds")
     shapes.describe(cell, pins)
+    print("ground paths to the vss pin")
+    for name, ohms in ground_paths():
+        print(f"  {name:16s} {ohms:6.3f} ohm")
