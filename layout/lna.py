@@ -3,8 +3,8 @@
 # Layout of the shunt-feedback cascode LNA
 # ==============================================================================
 
+import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices
 import shapes
-from rows import fingers, gate_pads, mim_grid, mim_unit, ring_sides, top_plate
+from rows import fingers, gate_pads, mim_grid, mim_unit, ring_sides
 from shapes import CUTS, LAYERS, boxes, cut_array, cut_fill, place, rectangle, snap, stack_fill
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,8 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # M1 and the cascodes carry a dummy finger at each end. The range shunt is
 # drawn as a 5.73 um strip of l = 0.6, which has the body resistance of the
 # schematic's 2.85 um strip of l = 0.3. The generator draws no strip shorter
-# than l = 0.5, and Magic needs 0.35 um of body in every direction (P+poly.1a),
-# so the shorter strip can be neither drawn clean nor extracted at its size.
+# than l = 0.5 and Magic flags its strips up to that length (P+poly.1a), so
+# the schematic's strip can be neither drawn clean nor extracted at its size.
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -34,10 +34,10 @@ INPUT_ROW    = devices.Device("lna_input_row", NFET, "w 5 l 0.15 nf 170 full_met
 CASCODE_A    = devices.Device("lna_cascode_a", NFET, "w 5 l 0.15 nf 50 full_metal 1")
 CASCODE_B    = devices.Device("lna_cascode_b", NFET, "w 5 l 0.15 nf 62 full_metal 1")
 BLEED        = devices.Device("lna_bleed", PFET, "w 5 l 0.35 nf 60 full_metal 1")
-PASS         = devices.Device("lna_pass", PFET, f"w 5 l 0.15 nf 8 full_metal 1")
-SMALL_SWITCH = devices.Device("lna_small_switch", NFET, f"w 2 l 0.15 nf 1 full_metal 1")
-LOW_SWITCH   = devices.Device("lna_low_switch", NFET, f"w 5 l 0.15 nf 10 full_metal 1")
-SHUNT_SWITCH = devices.Device("lna_shunt_switch", NFET, f"w 5 l 0.15 nf 24 full_metal 1")
+PASS         = devices.Device("lna_pass", PFET, "w 5 l 0.15 nf 8 full_metal 1")
+SMALL_SWITCH = devices.Device("lna_small_switch", NFET, "w 2 l 0.15 nf 1 full_metal 1")
+LOW_SWITCH   = devices.Device("lna_low_switch", NFET, "w 5 l 0.15 nf 10 full_metal 1")
+SHUNT_SWITCH = devices.Device("lna_shunt_switch", NFET, "w 5 l 0.15 nf 24 full_metal 1")
 LOAD         = devices.Device("lna_load", "sky130_fd_pr__res_high_po_5p73", "l 2.5")
 LOW_RES      = devices.Device("lna_low_resistor", "sky130_fd_pr__res_high_po_5p73", "l 2.4")
 SHUNT_RES    = devices.Device("lna_shunt_resistor", "sky130_fd_pr__res_high_po_5p73", "l 0.6")
@@ -57,6 +57,8 @@ GENERATED = [INPUT_ROW, CASCODE_A, CASCODE_B, BLEED, PASS, SMALL_SWITCH, LOW_SWI
 # The band holds M1 with the cascodes over it on the west, the bleed and RL
 # in the middle, and the switches on the east. Bypass units sit under the
 # band's east half, where a met4 strap from each top plate rises to its line.
+# One slot of each group is left out, and the top one holds the range, bleed,
+# low-range and shunt resistors.
 
 MIM_PLATE  = 30.4
 MIM_PITCH  = 32.0
@@ -100,9 +102,7 @@ def grid(rows):
 FIELD = grid(FIELD_ROWS)
 TOP = grid(TOP_ROWS)
 
-FIELD_TOP  = (len(FIELD_ROWS) - 1) * MIM_PITCH + MIM_PLATE
-CAPM_INSET = 0.2                # capm inside its met3 plate
-CAPM_CLEAR = 1.34               # unrelated met3 from a capm (capm.11)
+FIELD_TOP   = (len(FIELD_ROWS) - 1) * MIM_PITCH + MIM_PLATE
 PLATE_REACH = FIELD_TOP - 5.4   # straps reach this far down into a top plate
 
 # ------------------------------------------------------------------------------
@@ -141,23 +141,24 @@ CASCODE_B_X = CASCODE_A_X + 29 * DRAIN_PITCH
 # ------------------------------------------------------------------------------
 # Every ring is tied on all four sides. M1's ring ties up into a met3 plate
 # over the row, the cascodes' into a second plate over theirs, and a met4
-# roof spans both. The plate runs on east as the rail, which takes the
-# bottom plates of the bypass units and ends on the east edge as the vss pin.
+# roof spans both. The plate runs on east as the rail, met2 and met3, which
+# takes the bottom plates of the bypass units, joined over their full height,
+# and ends on the east edge as the vss pin. The switches' frames drop into it.
 
-INPUT_PLATE   = (INPUT_Y - 0.8, INPUT_Y + 8.0)
-CASCODE_PLATE = (CASCODE_Y - 0.3, CASCODE_Y + 8.6)
-ROOF          = (INPUT_PLATE[0], CASCODE_PLATE[1])
-ROOF_EAST     = 87.3
+INPUT_PLATE      = (INPUT_Y - 0.8, INPUT_Y + 8.0)
 INPUT_PLATE_EAST = 88.2
-RAIL          = (F - 0.4, F + 14.0)
-RAIL_WEST     = 86.8            # where the rail leaves the input plate
-RAIL_DROP     = 95.6            # east of Cin's capm, the rail meets the bypass plates
-RAIL_STEP     = GATE_STACK[1] + 0.4
-RAIL_METAL2   = F + 0.1         # met2 keeps clear of the capm below (capm.11)
-RAIL_VIA_ROWS = 3
-BYPASS_COLUMNS = (3, 4, 5, 6)   # vss bottom plates under the rail
-WRAP_EAST     = 4.6             # cascode plate down to the input plate, west of the mid bands
-ROOF_VIA_ROWS = 2
+CASCODE_PLATE    = (CASCODE_Y - 0.3, CASCODE_Y + 8.6)
+ROOF             = (INPUT_PLATE[0], CASCODE_PLATE[1])
+ROOF_EAST        = 87.3
+ROOF_VIA_ROWS    = 2
+WRAP_EAST        = 4.6          # cascode plate down to the input plate, west of the mid bands
+RAIL             = (F - 0.4, F + 14.0)
+RAIL_WEST        = 86.8         # where the rail leaves the input plate
+RAIL_DROP        = 95.6         # east of Cin's capm, the rail meets the bypass plates
+RAIL_STEP        = GATE_STACK[1] + 0.4
+RAIL_METAL2      = F + 0.1      # met2 keeps clear of the capm below (capm.11)
+RAIL_VIA_ROWS    = 3
+BYPASS_COLUMNS   = (3, 4, 5, 6)
 
 # Ring sizes between the centre lines of the generated guard rings, checked
 # against the generated cells because ground_paths works from them
@@ -171,21 +172,21 @@ RING_SIZES = {
 }
 
 # Ties, from the ring's centre lines
-ISLAND_STEP   = 4               # a tie at every fourth strip on the north and south sides
-SIDE_REACH    = 0.86            # side ties reach this far out of the ring
-SIDE_INNER    = 0.29            # and this far in, short of the end strips
-SIDE_VIA_IN   = 0.25
-INPUT_WEST_TIE    = (0.34, 5.805)
-INPUT_EAST_TIE    = (0.765, 6.21)
-CASCODE_FREE_TIE  = (0.3, 6.3)
-CASCODE_JOIN_TIE  = (0.765, 6.21)
+ISLAND_STEP      = 4            # a tie at every fourth strip on the north and south sides
+SIDE_REACH       = 0.86         # side ties reach this far out of the ring
+SIDE_INNER       = 0.29         # and this far in, short of the end strips
+SIDE_VIA_IN      = 0.25
+INPUT_WEST_TIE   = (0.34, 5.805)
+INPUT_EAST_TIE   = (0.765, 6.21)
+CASCODE_FREE_TIE = (0.3, 6.3)
+CASCODE_JOIN_TIE = (0.765, 6.21)
 CASCODE_WEST_TIE = (0.34, 5.805)
-CASCODE_GAP   = CASCODE_B_X - CASCODE_A_X - RING_SIZES["lna_cascode_a"][0]
-GAP_INNER     = 0.1             # keeps the shared tie under 3 um of met1 (met1.3b)
+CASCODE_GAP      = CASCODE_B_X - CASCODE_A_X - RING_SIZES["lna_cascode_a"][0]
+GAP_INNER        = 0.1          # keeps the shared tie under 3 um of met1 (met1.3b)
 
 # Sheet and via figures for ground_paths
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
-CUT_OHMS = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41}
+SHEET          = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+CUT_OHMS       = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41}
 VIA_ARRAY_OHMS = 0.15
 
 
@@ -318,7 +319,7 @@ def island_strips(count):
 
 def input_row(cell, device):
     """M1a and M1b interleaved in one row, with a dummy finger at each end.
-    Returns the x spans of the west and east gate joins."""
+    Returns the x spans of the west and east gate joins, and the strips."""
     ox, oy = INPUT_ORIGIN
     place(cell, device, INPUT_ORIGIN)
     strips = [snap(ox + x) for x in strips_of(device)]
@@ -430,7 +431,7 @@ def cascode(cell, device, origin, mid_band):
 
 def cascodes(cell, device_a, device_b):
     """M2a gated by vcas from the west, M2b gated by gate_b from the east.
-    Returns the east ends of the vcas and gate_b lines."""
+    Returns the strips of both and the centre line of M2b's east ring side."""
     origin_a, origin_b = (CASCODE_A_X, CASCODE_Y), (CASCODE_B_X, CASCODE_Y)
     strips_a, bottom_a, top_a, holes_a = cascode(cell, device_a, origin_a, MID_A_BAND)
     strips_b, bottom_b, top_b, holes_b = cascode(cell, device_b, origin_b, MID_B_BAND)
@@ -541,20 +542,20 @@ TRACKS = {
     "vcas":   F + 17.4,
     "gate_b": F + 18.6,
 }
-DRAIN_LINE   = (F + 20.0, F + 23.0)
-VDD_BAND     = (F + 32.0, F + 39.6)
-VDD_WEST     = 94.2
-DRAIN_JOG    = (88.0, 92.0)
-DRAIN_EAST   = DRAIN_JOG[1]
-VCAS_STACK   = (92.4, 93.4)
-GATE_B_STACK = (94.0, 95.0)
+DRAIN_LINE       = (F + 20.0, F + 23.0)
+VDD_BAND         = (F + 32.0, F + 39.6)
+VDD_WEST         = 94.2
+DRAIN_JOG        = (88.0, 92.0)
+DRAIN_EAST       = DRAIN_JOG[1]
+VCAS_STACK       = (92.4, 93.4)
+GATE_B_STACK     = (94.0, 95.0)
 GATE_BIAS_ORIGIN = (90.5, F + 14.0)
 
-BLEED_ORIGIN = (96.3, F + 23.8)
-BLEED_TIE_STEP = 4              # a vdd tie over every other drain strip
-LOAD_X       = (139.5, 147.3)
-LOAD_Y       = F + 23.8
-BLEED_GATE_LINE = (F + 27.2, F + 28.2)
+BLEED_ORIGIN     = (96.3, F + 23.8)
+BLEED_TIE_STEP   = 4            # a vdd tie over every other drain strip
+BLEED_GATE_LINE  = (F + 27.2, F + 28.2)
+LOAD_X           = (139.5, 147.3)
+LOAD_Y           = F + 23.8
 
 # Bypass straps, each into its own track
 STRAP_WIDTH = 2.0
@@ -564,6 +565,29 @@ STRAPS = {
     (5, 4): ("range", 160.5),
     (6, 4): ("vgate", 196.0),
 }
+
+# Switches in the east of the band
+SWITCH_Y        = F + 20.1
+FRAME_OUT       = 0.8
+GATE_DROP       = (1.6, 1.2)    # gate line west of the ring, into the range track
+PASS_X          = 158.5
+SELECT_X        = 167.0
+BLEED_OFF_X     = 172.0
+SHUNT_X         = 177.5
+LOW_X           = 214.0
+SHUNT_LINE      = (SWITCH_Y + 7.9, SWITCH_Y + 8.9)
+SHUNT_MID_LINE  = (SWITCH_Y + 4.0, SWITCH_Y + 5.0)
+SHUNT_MID_X     = (195.0, 196.2)
+BLEED_GATE_EAST = 193.8
+FRAME_DROPS     = {"select": (164.9, 169.2), "bleed_off": (171.2, 174.38), "shunt": (177.0, 190.5),
+                   "low": (213.5, 220.5)}
+FEEDBACK_GATE_LINE = (222.6, 223.6)
+FEEDBACK_GATE_Y    = (3 * MIM_PITCH + 10.0, 3 * MIM_PITCH + 20.0)
+
+# Track ends
+GATE_BIAS_END = 101.0
+RANGE_END     = LOW_X - GATE_DROP[0] + 0.4
+GATE_B_END    = SELECT_X + 3.3
 
 
 def track(name):
@@ -579,10 +603,10 @@ def drop_to_track(cell, x0, x1, name):
 
 def turned(device_cell, name):
     """A generated cell turned a quarter clockwise, its south head now west."""
-    (_, _), (x1, _) = device_cell.bounding_box()
+    (x0, _), (x1, _) = device_cell.bounding_box()
     cell = gdstk.Cell(name)
     for polygon in device_cell.polygons:
-        cell.add(polygon.copy().rotate(-1.5707963267948966).translate(0, x1 - 0.21))
+        cell.add(polygon.copy().rotate(-math.pi / 2).translate(0, x0 + x1))
     return cell
 
 
@@ -609,7 +633,8 @@ def channel(cell, generated, east_join):
               "gate_b": GATE_B_STACK[0]}
     ends = {"vgate": EAST, "range": RANGE_END, "vcas": EAST, "gate_b": GATE_B_END}
     for name, start in starts.items():
-        rectangle(cell, "met2", start, *track(name)[:1], ends[name], track(name)[1])
+        y0, y1 = track(name)
+        rectangle(cell, "met2", start, y0, ends[name], y1)
 
     for (column, row), (name, x) in STRAPS.items():
         rectangle(cell, "met4", x, PLATE_REACH, x + STRAP_WIDTH, track(name)[1])
@@ -632,10 +657,9 @@ def channel(cell, generated, east_join):
     cut_fill(cell, "met1", "met2", east[0], max(east[1], y0), east[2], min(east[3], y1))
 
 
-
-
 def drain_and_supply(cell, generated):
-    """Drain jog and line, the bleed, RL and the vdd band."""
+    """Drain jog and line, the bleed, RL and the vdd band. Returns the west
+    edge of the bleed gate's riser."""
     rectangle(cell, "met3", DRAIN_JOG[0], DRAIN_LINE[0], DRAIN_JOG[1], DRAIN_BAND[1])
     rectangle(cell, "met3", DRAIN_JOG[0], DRAIN_LINE[0], LOAD_X[1] + 6.5, DRAIN_LINE[1])
     rectangle(cell, "met3", VDD_WEST, VDD_BAND[0], EAST, VDD_BAND[1])
@@ -657,7 +681,8 @@ def drain_and_supply(cell, generated):
             stub(cell, x, DRAIN_LINE[0] + 0.1, oy + 5.83)
             band_via(cell, x, DRAIN_LINE)
 
-    # Gate bar on the top pads, out through the east side and up to Cbleed
+    # Gate bar on the top pads, out through the east side and up to Cbleed.
+    # The bottom pads are joined too, to reach the least met1 area.
     west, south, east, north = ring_frame(device, BLEED_ORIGIN)
     bottom, top = split_pads(device, BLEED_ORIGIN)
     rectangle(cell, "met1", bottom[0][0], bottom[0][1], bottom[-1][2], bottom[0][3])
@@ -692,6 +717,7 @@ def drain_and_supply(cell, generated):
         rectangle(cell, "met3", south_head[0], DRAIN_LINE[1] - 0.5, south_head[2], south_head[3])
         stack_fill(cell, "met1", "met3", *north_head)
         rectangle(cell, "met3", north_head[0], north_head[1], north_head[2], VDD_BAND[0] + 0.5)
+    return stack[0]
 
 
 # ------------------------------------------------------------------------------
@@ -701,19 +727,6 @@ def drain_and_supply(cell, generated):
 # sides. The gate leaves the west side in met1 and drops to the range track,
 # sources and drains leave over the frame in met3 or met4, and a met3 drop
 # takes each vss frame down across the tracks to the rail.
-
-SWITCH_Y     = F + 20.1
-FRAME_OUT    = 0.8
-GATE_DROP    = (1.6, 1.2)       # gate line west of the ring, into the range track
-PASS_X       = 158.5
-SELECT_X     = 167.0
-BLEED_OFF_X  = 172.0
-SHUNT_X      = 177.5
-LOW_X        = 214.0
-SHUNT_LINE   = (SWITCH_Y + 7.9, SWITCH_Y + 8.9)
-FRAME_DROPS  = {"select": (164.9, 169.2), "bleed_off": (171.2, 174.38), "shunt": (177.0, 190.5),
-                "low": (213.5, 220.5)}
-FEEDBACK_GATE_LINE = (222.6, 223.6)
 
 
 RING_CORNER  = 0.3
@@ -815,7 +828,9 @@ def banded(cell, device, origin):
     return source, drain
 
 
-def switches(cell, generated):
+def switches(cell, generated, bleed_gate_x):
+    """Mpass, Msel, Mbleed_off, Mshunt and Mlow, west to east. Returns the x span
+    of the shunt_mid riser and the box where low_mid rises from Mlow."""
     small = generated[SMALL_SWITCH.name]
 
     # Mpass: vcas to gate_b, its ring and frame on vcas
@@ -853,7 +868,7 @@ def switches(cell, generated):
     rectangle(cell, "met4", source_x - 0.2, south + 0.9, source_x + 0.2, BLEED_GATE_LINE[1])
     small_strip_via(cell, drain_x, south + 2.45)
     rectangle(cell, "met3", drain_x - 0.2, south + 2.2, drain_x + 0.2, VDD_BAND[0] + 0.5)
-    rectangle(cell, "met4", BLEED_GATE_X, BLEED_GATE_LINE[0], BLEED_GATE_EAST, BLEED_GATE_LINE[1])
+    rectangle(cell, "met4", bleed_gate_x, BLEED_GATE_LINE[0], BLEED_GATE_EAST, BLEED_GATE_LINE[1])
     frame_drop(cell, FRAME_DROPS["bleed_off"], west, east, south)
 
     # Mshunt: shunt_mid from Rshunt to the shunt pin
@@ -878,22 +893,13 @@ def switches(cell, generated):
     west, south, east, north = switch_frame(cell, device, origin)
     source, drain = banded(cell, device, origin)
     rectangle(cell, "met3", source[2] - 0.5, source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
-    cut_fill(cell, "met3", "met4", FEEDBACK_GATE_LINE[0], source[1] + 0.1, FEEDBACK_GATE_LINE[1], source[3] - 0.1)
+    cut_fill(cell, "met3", "met4", FEEDBACK_GATE_LINE[0], source[1] + 0.1,
+             FEEDBACK_GATE_LINE[1], source[3] - 0.1)
     rectangle(cell, "met4", FEEDBACK_GATE_LINE[0], FEEDBACK_GATE_Y[0], FEEDBACK_GATE_LINE[1], source[3] - 0.1)
     frame_drop(cell, FRAME_DROPS["low"], west, east, south)
     low_mid = (drain[0] + 0.2, drain[1] + 0.1, drain[2] - 0.2, drain[3] - 0.1)
     cut_fill(cell, "met3", "met4", *low_mid)
     return shunt_rise, low_mid
-
-
-BLEED_GATE_X   = 137.14
-BLEED_GATE_EAST = 193.8
-SHUNT_MID_LINE = (SWITCH_Y + 4.0, SWITCH_Y + 5.0)
-SHUNT_MID_X    = (195.0, 196.2)
-FEEDBACK_GATE_Y = (3 * MIM_PITCH + 10.0, 3 * MIM_PITCH + 20.0)
-GATE_BIAS_END = 101.0
-RANGE_END     = LOW_X - GATE_DROP[0] + 0.4
-GATE_B_END    = SELECT_X + 3.3
 
 
 # ------------------------------------------------------------------------------
@@ -914,6 +920,7 @@ FEEDBACK_TAB = (TOP_Y + 9.0, TOP_Y + 11.0)
 
 
 def spare_slot(cell, generated, shunt_rise, low_mid):
+    """Rbleed, Rshunt, Rrange and Rlow, west to east, each head taken to its net."""
     # Rbleed: bleed_gate down to the bleed line, vbleed up to the pin
     device = generated[BLEED_RES.name]
     origin = (BLEED_RES_X, RES_Y)
@@ -933,7 +940,7 @@ def spare_slot(cell, generated, shunt_rise, low_mid):
     stack_fill(cell, "met1", "met4", *south)
     rectangle(cell, "met4", shunt_rise[0], SHUNT_MID_LINE[0], shunt_rise[1], south[3])
     stack_fill(cell, "met1", "met3", *north)
-    rectangle(cell, "met3", COLUMNS * MIM_PITCH - 2 * MIM_PITCH + MIM_PLATE - 0.5, FEEDBACK_TAB[0],
+    rectangle(cell, "met3", (COLUMNS - 2) * MIM_PITCH + MIM_PLATE - 0.5, FEEDBACK_TAB[0],
               north[2], FEEDBACK_TAB[1])
     rectangle(cell, "met3", north[0], north[1], north[2], FEEDBACK_TAB[1])
 
@@ -990,7 +997,7 @@ def side_tie_ohms(tie, outward=1):
 
 
 def island_ohms(count):
-    one = array("mcon", ISLAND_CUTS["mcon"]) + array("via", ISLAND_CUTS["via"]) + array("via2", ISLAND_CUTS["via2"])
+    one = sum(array(layer, cuts) for layer, cuts in ISLAND_CUTS.items())
     return one / count
 
 
@@ -1034,7 +1041,8 @@ def switch_ohms(name, x, span, widths):
     west = side(contacts[3], band, height - 0.315 - low, (width + height) / 2)
     vias = fill_count("met2", "met3", min(span[1], x + width + out) - max(span[0], x - out), band)
     drop = strap(SWITCH_Y - out - RAIL[1], met3=widths.get("drop", span[1] - span[0]))
-    return parallel(south, north, east, west) + array("via2", vias) + drop + rail_ohms((span[0] + span[1]) / 2, widths)
+    middle = (span[0] + span[1]) / 2
+    return parallel(south, north, east, west) + array("via2", vias) + drop + rail_ohms(middle, widths)
 
 
 STRAP_NAMES = ("input plate", "cascode plate", "roof", "link", "rail", "bypass plates", "frame", "drop")
@@ -1073,7 +1081,8 @@ def ground_paths(widths=None):
                                   ("M2b ring", CASCODE_B_X, CASCODE_JOIN_TIE, 1)):
         width, height = RING_SIZES["lna_cascode_a" if name == "M2a ring" else "lna_cascode_b"]
         south, north = island_strips(round((width - 1.14) / FINGER_PITCH) + 1)
-        ties = parallel(island_ohms(len(south)), island_ohms(len(north)), side_tie_ohms(tie, outward), gap_tie)
+        ties = parallel(island_ohms(len(south)), island_ohms(len(north)),
+                        side_tie_ohms(tie, outward), gap_tie)
         over = via3 + roof_ohms(x, widths) + strap(INPUT_PLATE_EAST - ROOF_EAST, met3=plate)
         around = (strap(x - WEST, met3=widths.get("cascode plate", CASCODE_PLATE[1] - CASCODE_PLATE[0]))
                   + strap(CASCODE_PLATE[0] - INPUT_PLATE[1], met3=WRAP_EAST - WEST)
@@ -1082,11 +1091,11 @@ def ground_paths(widths=None):
         paths.append((name, ties + row + mesh_ohms(widths)))
 
     # Switches
-    for name, device, x, span in (("Msel ring", "lna_small_switch", SELECT_X, FRAME_DROPS["select"]),
-                                  ("Mbleed_off ring", "lna_small_switch", BLEED_OFF_X, FRAME_DROPS["bleed_off"]),
-                                  ("Mshunt ring", "lna_shunt_switch", SHUNT_X, FRAME_DROPS["shunt"]),
-                                  ("Mlow ring", "lna_low_switch", LOW_X, FRAME_DROPS["low"])):
-        paths.append((name, switch_ohms(device, x, span, widths)))
+    for name, device, x, drop in (("Msel ring", "lna_small_switch", SELECT_X, "select"),
+                                  ("Mbleed_off ring", "lna_small_switch", BLEED_OFF_X, "bleed_off"),
+                                  ("Mshunt ring", "lna_shunt_switch", SHUNT_X, "shunt"),
+                                  ("Mlow ring", "lna_low_switch", LOW_X, "low")):
+        paths.append((name, switch_ohms(device, x, FRAME_DROPS[drop], widths)))
 
     # Bypass plates: half a plate, then plate and bridge for each unit
     # between, up into the rail
@@ -1125,13 +1134,13 @@ def lna(folder=ROOT / "build" / "layout" / "lna_devices"):
     mim_grid(cell, unit, TOP, MIM_PITCH, BRIDGE, origin=(0.0, TOP_Y))
 
     # Rows and the vss mesh
-    west_join, east_join, input_strips = input_row(cell, generated[INPUT_ROW.name])
+    _, east_join, input_strips = input_row(cell, generated[INPUT_ROW.name])
     strips_a, strips_b, cascode_east = cascodes(cell, generated[CASCODE_A.name], generated[CASCODE_B.name])
     mid_bands(cell, input_strips, strips_a, strips_b)
     vss_plates(cell, cascode_east + SIDE_REACH)
     channel(cell, generated, east_join)
-    drain_and_supply(cell, generated)
-    shunt_rise, low_mid = switches(cell, generated)
+    bleed_gate_x = drain_and_supply(cell, generated)
+    shunt_rise, low_mid = switches(cell, generated, bleed_gate_x)
     spare_slot(cell, generated, shunt_rise, low_mid)
 
     # Pin tabs on the plates at the east edge
@@ -1140,7 +1149,8 @@ def lna(folder=ROOT / "build" / "layout" / "lna_devices"):
     tabs = {
         "drain":          ("met4", (east_plate + MIM_PLATE - 1.4, top_row + 18.0, EAST, top_row + 26.0)),
         "feedback_drain": ("met3", (east_plate + MIM_PLATE - 0.5, top_row + 4.0, EAST, top_row + 12.0)),
-        "feedback_gate":  ("met3", (east_plate + MIM_PLATE - 0.5, FEEDBACK_GATE_Y[0], EAST, FEEDBACK_GATE_Y[1])),
+        "feedback_gate":  ("met3", (east_plate + MIM_PLATE - 0.5, FEEDBACK_GATE_Y[0],
+                                    EAST, FEEDBACK_GATE_Y[1])),
     }
     for layer, box in tabs.values():
         rectangle(cell, layer, *box)
