@@ -33,7 +33,8 @@ GROUPS = (
 # nets that they join in the core's netlist
 EXTRACTED = re.compile(r"^xdut\.xcore\.(x\d+)(\.x0)?$")
 NETLIST_FILE = "cells.spice"
-TRIM_BITS = {"trim0", "trim1", "trim2", "trim3"}
+# Trim switch gates: the pins, or the filtered bit lines inside the array
+TRIM_BITS = {f"{prefix}{bit}" for prefix in ("trim", "bit", "xtrim_bit") for bit in range(4)}
 
 SPECTRUM_COLUMNS = ["frequency", "inoise_spectrum"]
 

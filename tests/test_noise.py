@@ -148,6 +148,8 @@ def test_schematic_devices_grouped_by_name(instance, group):
     (("vdd", "xlna_bleed_gate", "drain", "vdd"), "sky130_fd_pr__pfet_01v8", "bleed"),
     (("drain", "xlna_vcas", "mid", "vss"), "sky130_fd_pr__nfet_01v8", "other"),
     (("vdd", "drain", "vss"), "sky130_fd_pr__res_high_po_5p73", "load"),
+    (("xtrim_shunt", "xtrim_bit2", "xtrim_inner", "vss"), "sky130_fd_pr__nfet_01v8", "array"),
+    (("xtrim_shunt", "xtrim_bit5", "xtrim_inner", "vss"), "sky130_fd_pr__nfet_01v8", "other"),
 ])
 def test_extracted_bleed_and_load_grouped_by_nets(nets, model, group):
     assert noise.extracted_group(nets, model) == group
