@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 
 FOLLOWER = devices.Device("buffer_follower", "sky130_fd_pr__nfet_01v8",
-                          "w 5 l 0.15 nf 40 full_metal 1")
+                          "w 5 l 0.15 nf 120 full_metal 1")
 SINK     = devices.Device("buffer_sink", "sky130_fd_pr__nfet_01v8",
                           "w 5 l 0.5 nf 40 topc 0 botc 1 full_metal 1")
 GATE_RES = devices.Device("buffer_gate_resistor", "sky130_fd_pr__res_high_po_1p41", "l 42.75")
@@ -33,13 +33,15 @@ DEEP_NWELL = (64, 18)
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The MIM units sit in a 7 x 3 grid with the signal pins on its west edge.
-# The transistors and the gate resistor form a column east of the grid.
+# The MIM units sit in a 7 x 3 grid, Cc in its west column under the drain
+# tab. East of the grid, the follower row in its deep n-well runs along the
+# north edge with the sink below it, and Rfg stands at the column's west
+# side. vss takes the column's south part and leaves at the south edge.
 
 MIM_PLATE  = 30.4     # bottom plate, 0.2 um around the 30 um top plate
 MIM_PITCH  = 32.0
 BRIDGE     = 10.0     # width of the plate-to-plate links
-PIN_REACH  = 1.0      # how far the signal pin tabs stand west of the grid
+PIN_REACH  = 1.0      # how far the drain tab stands west of the grid
 
 CC       = ("drain", "follow_gate")
 COUT     = ("rf_out", "follow_source")
@@ -54,9 +56,9 @@ for column in range(1, 6):
     for row in range(3):
         GRID[(column, row)] = COUT
 
-SINK_ORIGIN     = (224.5, 59.0)
-FOLLOWER_ORIGIN = (230.5, 70.0)
-RESISTOR_ORIGIN = (260.5, 16.0)
+FOLLOWER_ORIGIN = (227.25, 86.1)
+SINK_ORIGIN     = (255.8, 75.1)
+RESISTOR_ORIGIN = (225.93, 18.4)
 
 # Bands over the fingers, from the generated cell's origin. Sources take the
 # lower band and drains the upper one, and met3 splits between them. The gap
@@ -70,15 +72,18 @@ RING_WIDTH  = 2.0
 DNWELL_IN   = 1.5     # deep n-well edge, outward from the ring's hole
 TAP_WIDTH   = 0.5
 
-ROUTE_Y     = 96.3    # follow_gate route from Cc to the follower and Rfg
+ROUTE_Y     = 96.3    # follow_gate route from Cc to the follower
 ROUTE_WIDTH = 1.0
 TOP_EDGE    = 97.5
-EAST_EDGE   = 264.0
+EAST_EDGE   = 289.5
 
-SINK_VSS_BOTTOM = 55.0
-
-VSINK_Y   = 59.3
-VSINK_PAD = (33.4, -0.4, 34.4, 0.625)  # from the sink's origin
+VSS_WEST    = 229.5   # vss sheet, east of Rfg
+VSS_NOTCH   = 252.4   # the sheet's top part starts east of the vsink stack
+VSS_LINK    = 18.0    # top of the link to the bypass plates
+VSINK_Y     = 50.0
+VSINK_PAD   = (-5.8, -0.6, -4.3, 0.625)   # from the sink's origin
+LINE_WIDTH  = 2.0     # vsink and vfollow on met4
+RF_OUT_TAB  = (11.0, 19.0)                 # across the top plate of Cout (1, 2)
 
 
 # ------------------------------------------------------------------------------
@@ -153,11 +158,6 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     plate_x0, plate_y0, plate_x1, plate_y1 = top_plate(unit)
     grid_east = 6 * MIM_PITCH + MIM_PLATE
 
-    # Sink row
-    sx, sy = SINK_ORIGIN
-    sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN, SOURCE_BAND, DRAIN_BAND)
-    gate_bar(cell, sink, SINK_ORIGIN, "bottom", min(pad[0] for pad in gate_pads(sink)), VSINK_PAD[2])
-
     # Follower row in its deep n-well
     fx, fy = FOLLOWER_ORIGIN
     follower_source, follower_drain = finger_row(cell, follower, FOLLOWER_ORIGIN, SOURCE_BAND, DRAIN_BAND)
@@ -180,63 +180,74 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     cut_fill(cell, "li", "met1", *tie)
     stack_fill(cell, "met1", "met3", tie[0], tie[1] - 0.05, tie[2], tie[3] + 0.05)
 
+    # Sink row below it
+    sx, sy = SINK_ORIGIN
+    sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN, SOURCE_BAND, DRAIN_BAND)
+    gate_bar(cell, sink, SINK_ORIGIN, "bottom", VSINK_PAD[0], max(pad[2] for pad in gate_pads(sink)))
+
     # Follower gate lead on met2, west over the ring and north to the route
     lead_x0, lead_x1 = fx + join[0] - 1.5, fx + join[1]
     cut_fill(cell, "met1", "met2", fx + join[0], fy + gate_high - 1.2, fx + join[1], fy + gate_high)
     rectangle(cell, "met2", lead_x0, fy + gate_high - 1.2, lead_x1, fy + gate_high)
     rectangle(cell, "met2", lead_x0, fy + gate_high - 1.2, lead_x0 + ROUTE_WIDTH, ROUTE_Y + ROUTE_WIDTH / 2)
 
-    # follow_source on met3, from the follower's sources down to the sink's
-    # drains and west into the Cout plates
-    link_top = follower_source[3]
-    rectangle(cell, "met3", sx - 0.3, sink_drain[1], sink_source[2], link_top)
-    rectangle(cell, "met3", grid_east - 0.4, 2 * MIM_PITCH, sx, link_top)
-
-    # vdd on met3, over the follower's drains up to the north edge
-    rectangle(cell, "met3", follower_drain[0], follower_drain[1], follower_drain[2], TOP_EDGE)
-
-    # vss on met3, over the sink's sources and west into the bypass plates
-    rectangle(cell, "met3", grid_east - 0.4, SINK_VSS_BOTTOM, sink_source[2], sink_source[3])
-
-    # vsink from the sink's gate bar up to met4 and into Cvsink
-    pad = (sx + VSINK_PAD[0], sy + VSINK_PAD[1], sx + VSINK_PAD[2], sy + VSINK_PAD[3])
-    stack_fill(cell, "met1", "met4", *pad)
-    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, VSINK_Y - 1.0, EAST_EDGE, VSINK_Y + 1.0)
-
-    # Follower gate resistor, follow_gate at its north end and vfollow at its south end
-    rx, ry = RESISTOR_ORIGIN
-    place(cell, resistor, RESISTOR_ORIGIN)
-    south, north = sorted(boxes(resistor, "met1"), key=lambda box: box[1])
-    north = (rx + north[0], ry + north[1], rx + north[2], ry + north[3])
-    south = (rx + south[0], ry + south[1], rx + south[2], ry + south[3])
-    cut_fill(cell, "met1", "met2", *north)
-    rectangle(cell, "met2", north[0], north[1], north[2], ROUTE_Y + ROUTE_WIDTH / 2)
-    stack_fill(cell, "met1", "met4", *south)
-    vfollow_y = (south[1] + south[3]) / 2
-    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, south[1], EAST_EDGE, south[3])
-
-    # follow_gate route along the north edge, from the Cc plates to the follower and Rfg
-    route = (5.0, ROUTE_Y - ROUTE_WIDTH / 2, north[2], ROUTE_Y + ROUTE_WIDTH / 2)
+    # follow_gate route along the north edge, from the Cc plates to the lead
+    route = (5.0, ROUTE_Y - ROUTE_WIDTH / 2, lead_x0 + ROUTE_WIDTH, ROUTE_Y + ROUTE_WIDTH / 2)
     rectangle(cell, "met2", *route)
     cc_tab = (5.0, 2 * MIM_PITCH + MIM_PLATE - 0.5, 10.0, route[3])
     rectangle(cell, "met3", *cc_tab)
     cut_fill(cell, "met2", "met3", cc_tab[0], route[1], cc_tab[2], route[3])
 
-    # Signal pin tabs on the west edge
-    drain_tab = (-PIN_REACH, MIM_PITCH + plate_y1 - 6.0, plate_x0 + 1.0, 2 * MIM_PITCH + plate_y0 + 6.0)
-    rf_out_tab = (-PIN_REACH, 8.0, plate_x0 + 1.0, 22.0)
-    for box in (drain_tab, rf_out_tab):
-        rectangle(cell, "met4", *box)
+    # Rfg, its north end up to the foot of the follower's gate join
+    rx, ry = RESISTOR_ORIGIN
+    place(cell, resistor, RESISTOR_ORIGIN)
+    south, north = sorted(boxes(resistor, "met1"), key=lambda box: box[1])
+    north = (rx + north[0], ry + north[1], rx + north[2], ry + north[3])
+    south = (rx + south[0], ry + south[1], rx + south[2], ry + south[3])
+    foot = (fx + join[0], fy + gate_low, fx + join[1], fy + gate_low + 1.2)
+    cut_fill(cell, "met1", "met2", *north)
+    cut_fill(cell, "met1", "met2", *foot)
+    rectangle(cell, "met2", north[0], north[1], north[2], north[3])
+    rectangle(cell, "met2", foot[0], north[1], foot[2], foot[3])
 
-    # vss is taken at the south edge of the Cvfollow bottom plate, which the
-    # sink's sources reach through the bypass plates' met3
+    # vfollow from the south end into Cvfollow and east to the pin
+    stack_fill(cell, "met1", "met4", *south)
+    vfollow_y = snap((south[1] + south[3]) / 2)
+    half = LINE_WIDTH / 2
+    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, vfollow_y - half, EAST_EDGE, vfollow_y + half)
+
+    # vsink from the west end of the sink's gate bar, down into Cvsink and east to the pin
+    pad = (sx + VSINK_PAD[0], sy + VSINK_PAD[1], sx + VSINK_PAD[2], sy + VSINK_PAD[3])
+    stack_fill(cell, "met1", "met4", *pad)
+    rectangle(cell, "met4", pad[0], VSINK_Y - half, pad[2], pad[3])
+    rectangle(cell, "met4", 6 * MIM_PITCH + plate_x1 - 1.0, VSINK_Y - half, EAST_EDGE, VSINK_Y + half)
+
+    # follow_source on met3, from the follower's sources down to the sink's
+    # drains and west into the Cout plates
+    rectangle(cell, "met3", grid_east - 0.4, sink_drain[1], follower_source[2], follower_source[3])
+
+    # vdd on met3, over the follower's drains up to the north edge
+    rectangle(cell, "met3", follower_drain[0], follower_drain[1], follower_drain[2], TOP_EDGE)
+
+    # vss on met3, from the sink's sources down to the south edge and west
+    # into the bypass plates
+    rectangle(cell, "met3", VSS_WEST, 0.0, EAST_EDGE, pad[1] - 0.5)
+    rectangle(cell, "met3", VSS_NOTCH, pad[1] - 0.5, EAST_EDGE, sink_source[3])
+    rectangle(cell, "met3", grid_east - 0.4, 0.0, VSS_WEST, VSS_LINK)
+
+    # Drain tab along the west edge of the Cc plates, and rf_out north from Cout (1, 2)
+    drain_tab = (-PIN_REACH, MIM_PITCH + plate_y0 + 1.0, plate_x0 + 1.0, TOP_EDGE)
+    rectangle(cell, "met4", *drain_tab)
+    rf_out_x0, rf_out_x1 = MIM_PITCH + plate_x0 + RF_OUT_TAB[0], MIM_PITCH + plate_x0 + RF_OUT_TAB[1]
+    rectangle(cell, "met4", rf_out_x0, 2 * MIM_PITCH + plate_y1 - 0.5, rf_out_x1, TOP_EDGE)
+
     pins = {
         "drain":   ("met4", (-PIN_REACH / 2, snap((drain_tab[1] + drain_tab[3]) / 2))),
-        "rf_out":  ("met4", (-PIN_REACH / 2, 15.0)),
-        "vfollow": ("met4", (EAST_EDGE - 0.5, snap(vfollow_y))),
+        "rf_out":  ("met4", (snap((rf_out_x0 + rf_out_x1) / 2), TOP_EDGE - 0.5)),
+        "vfollow": ("met4", (EAST_EDGE - 0.5, vfollow_y)),
         "vsink":   ("met4", (EAST_EDGE - 0.5, VSINK_Y)),
         "vdd":     ("met3", (snap((follower_drain[0] + follower_drain[2]) / 2), TOP_EDGE - 0.5)),
-        "vss":     ("met3", (6 * MIM_PITCH + MIM_PLATE / 2, 0.5)),
+        "vss":     ("met3", (snap((VSS_NOTCH + EAST_EDGE) / 2), 0.5)),
     }
     for name, (layer, (x, y)) in pins.items():
         shapes.label(cell, layer, name, x, y)
