@@ -17,58 +17,68 @@ import devices
 import lna as lna_block
 import shapes
 import trim_array as trim_block
+from rows import mim_unit, top_plate
 from shapes import rectangle, snap, stack_fill, wire
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The LNA takes the west side, with in and src on the core's west edge. East
-# of it, across a routing channel, sit the trim array, level with the LNA's
-# feedback pins, and then the buffer, level with its drain pin, so that the
-# three RF nets run straight. Cvcm sits below the trim array. vss runs along
-# the south edge and vdd along the north edge, both on met3, and the bias
-# and trim lines go down the channel to the south edge.
+# The LNA takes the west side, with in and src on the core's west edge and
+# every other pin on its east edge. East of it, across a routing channel,
+# the trim array sits on the vss strap along the south edge and the buffer
+# sits on the trim array, so the two stack to the LNA's height. Cvcm and
+# the buffer's vss drop share the strip east of the trim array, where the
+# buffer is wider. The vdd strap runs along the north edge, over the buffer.
 
-STRAP_WIDTH   = 8.0      # vss and vdd straps
-STRAP_GAP     = 6.0      # from a strap to the nearest block
-WEST_MARGIN   = 2.0
-EAST_MARGIN   = 2.0
-CHANNEL       = 19.0     # from the LNA's east edge to the trim array
-BUFFER_OFFSET = 77.0     # from the trim array's origin to the buffer's
+WEST_MARGIN   = 1.0
+SOUTH_MARGIN  = 1.0      # below the LNA
+SOUTH_STRAP   = 12.0     # vss, met3 to met5, the trim array on top
+NORTH_STRAP   = 8.0      # vdd, met3 to met5
+STRAP_GAP     = 1.0      # from the buffer's top edge to the vdd strap
+BLOCK_GAP     = 2.0      # trim array to buffer, clear of both capm layers (capm.11)
+CHANNEL       = 25.5     # from the LNA's east edge to the trim array
 
 # Channel tracks, from the LNA's east edge
-VDD_RISER     = 3.0
-BIAS_FIRST    = 5.5
-BIAS_PITCH    = 1.5
-TRIM_FIRST    = 11.6
-TRIM_PITCH    = 0.8
-FEEDBACK_JOG  = 16.5
-FEEDBACK_VIA  = 18.0
+BIAS_FIRST    = 1.0      # bias lines on met2, the highest pin westmost
+BIAS_PITCH    = 1.6
+BIAS_WIDTH    = 0.8
+VSS_COLUMN    = (0.6, 14.6)
+VDD_COLUMN    = (6.6, 14.6)
+GATE_TRACK    = 16.5
+SHUNT_VIA     = 16.0     # shunt steps up to met4 west of the drain track
+DRAIN_TRACK   = 19.5
+SHUNT_TRACK   = 22.5
 
 # Widths
-RF_WIDTH      = {"met2": 0.4, "met3": 0.6, "met4": 0.6}
-TRIM_WIDTH    = 0.3
-VDD_WIDTH     = 3.0
-RF_OUT_WIDTH  = 2.0
-SUPPLY_DROP   = 10.0     # the buffer's vss and vdd links to the straps
+RF_WIDTH      = 2.0      # feedback and shunt lines across the channel
+PIN_WIDTH     = 0.4      # the trim array's met2 feedback pins
+ENTRY         = 0.8      # last stretch of a feedback line at the pin's width
+DRAIN_WIDTH   = 4.0
+CROSSING_GAP  = 0.6      # vss column's met3 each side of the feedback_gate line
 
-# Trim array, from its own origin
-TRIM_BOTTOM   = -3.55
-VCM_RISER_X   = 71.0
-
-# Cvcm, from the trim array's origin
-CVCM_X        = 30.0
-CVCM_DROP     = 10.0     # below the trim array's bottom edge
-CVCM_VIA_X    = 20.0     # vcm via and pin, from Cvcm's origin
-CVCM_VIA_RISE = 3.5      # vcm via above the bottom plate
+# East strip: Cvcm and the buffer's vss drop
+STRIP_WEST    = 4.5      # vss sheet, from the trim array's east edge
+VCM_RISER     = 2.5      # vcm met2 riser, 1.2 um clear of plates (capm.2b)
+VCM_Y         = 5.0      # vcm met2 line inside the vss strap
+CVCM_X        = 6.5      # from the trim array's east edge
+CVCM_RISE     = 4.0      # above the vss strap
 
 CVCM = devices.Device("mirga_core_cvcm", "sky130_fd_pr__cap_mim_m3_1", "w 30 l 30")
 
 CORE_NETS = {"in", "src", "rf_out", "low_gain", "trim0", "trim1", "trim2", "trim3",
-             "vgate", "vcas", "vcm", "vfollow", "vsink", "vdd", "vss",
-             "drain", "feedback_drain", "feedback_gate"}
+             "vgate", "vcas", "vcm", "vfollow", "vsink", "vbleed", "vdd", "vss",
+             "drain", "feedback_drain", "feedback_gate", "shunt"}
 
-BIAS_NETS = ("vss", "low_gain", "vgate", "vcas")
+BIAS_NETS = ("vgate", "vcas", "low_gain", "vbleed")
+
+# ------------------------------------------------------------------------------
+# Ground path constants
+# ------------------------------------------------------------------------------
+# Sheet resistance of the drawn metal in ohm per square, from the kit's
+# nominal technology LEF, and a single cut of each via.
+
+SHEET    = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
+CUT_OHMS = {"via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 
 # ------------------------------------------------------------------------------
@@ -108,174 +118,255 @@ def keep_core_labels(block):
         block.remove(text)
 
 
+def sheet(*layers):
+    """Ohm per square of metal layers drawn over each other and joined."""
+    return 1 / sum(1 / SHEET[layer] for layer in layers)
+
+
+def feedback_route(cell, start, points, pin_x):
+    """An LNA feedback pin across the channel on met3 and onto a trim array pin on met2."""
+    via_square(cell, start, "met3", *points[0])
+    wire(cell, "met3", points, RF_WIDTH)
+    via_x, via_y = points[-1]
+    via_square(cell, "met3", "met2", via_x, via_y, 1.0)
+    wire(cell, "met2", [(via_x, via_y), (pin_x - ENTRY, via_y)], 1.0)
+    wire(cell, "met2", [(pin_x - ENTRY, via_y), (pin_x + 0.3, via_y)], PIN_WIDTH)
+
+
+# ------------------------------------------------------------------------------
+# Block places
+# ------------------------------------------------------------------------------
+
+class Plan:
+    """Block origins and the core's outline, from the blocks' sizes and pins."""
+
+    def __init__(self, lna, lna_pins, trim, trim_pins, buffer, buffer_pins):
+        (west, south), (east, north) = lna.bounding_box()
+        self.lna = (snap(WEST_MARGIN - west), snap(SOUTH_MARGIN - south))
+        self.lna_east = snap(self.lna[0] + east)
+        self.lna_top = snap(self.lna[1] + north)
+
+        (west, south), (east, north) = trim.bounding_box()
+        self.trim = (snap(self.lna_east + CHANNEL - west), snap(SOUTH_STRAP - south))
+        self.trim_east = snap(self.trim[0] + east)
+        self.trim_top = snap(self.trim[1] + north)
+
+        (west, south), (east, north) = buffer.bounding_box()
+        self.buffer = (snap(self.trim[0] - west), snap(self.trim_top + BLOCK_GAP - south))
+        self.buffer_top = snap(self.buffer[1] + north)
+        self.width = snap(self.buffer[0] + east)
+
+        self.north_strap = snap(max(self.lna_top, self.buffer_top) + STRAP_GAP)
+        self.height = snap(self.north_strap + NORTH_STRAP)
+
+        self.lna_pins = moved(lna_pins, *self.lna)
+        self.trim_pins = moved(trim_pins, *self.trim)
+        self.buffer_pins = moved(buffer_pins, *self.buffer)
+        self.cvcm = (snap(self.trim_east + CVCM_X), snap(SOUTH_STRAP + CVCM_RISE))
+
+    def track(self, offset):
+        return snap(self.lna_east + offset)
+
+    def vss_label_x(self):
+        # Where the LNA's path and the buffer's path to the vss pin are equal
+        lna_x = self.track(sum(VSS_COLUMN) / 2)
+        buffer_x = (self.trim_east + STRIP_WEST + self.width) / 2
+        lna_down, buffer_down = self.drops()
+        along = sheet("met3", "met4", "met5") / SOUTH_STRAP
+        return snap((lna_x + buffer_x + (buffer_down - lna_down) / along) / 2)
+
+    def drops(self):
+        """Ohms of the LNA's vss column and of the buffer's vss strip, down to the strap's centre line."""
+        column = VSS_COLUMN[1] - VSS_COLUMN[0]
+        rail_y = self.lna_pins["vss"][1][1]
+        lna_down = sheet("met4", "met5") * (rail_y - SOUTH_STRAP / 2) / column
+        strip = self.width - self.trim_east - STRIP_WEST
+        buffer_down = SHEET["met3"] * (self.buffer[1] - SOUTH_STRAP / 2) / strip
+        return lna_down, buffer_down
+
+    def vss_paths(self):
+        """Ohms from each block's vss pin to the core's vss pin, through the core's metal.
+        The LNA's column is taken without its met3, and the vias are left out,
+        because each joint is a full array of cuts."""
+        label_x = self.vss_label_x()
+        along = sheet("met3", "met4", "met5") / SOUTH_STRAP
+        lna_down, buffer_down = self.drops()
+        return {
+            "lna": lna_down + along * abs(label_x - self.track(sum(VSS_COLUMN) / 2)),
+            "trim_array": along * abs(label_x - self.trim_pins["vss"][1][0]),
+            "buffer": buffer_down + along * abs((self.trim_east + STRIP_WEST + self.width) / 2 - label_x),
+        }
+
+
 # ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 
-def core(folder=ROOT / "build" / "layout" / "core_devices"):
-    """The mirga_core cell, its blocks referenced from it."""
+def blocks(folder):
     folder = Path(folder)
-    cell = gdstk.Cell("mirga_core")
-    labels = {}
-
     lna, lna_pins = lna_block.lna(folder / "lna")
     trim, trim_pins = trim_block.trim_array(folder / "trim_array")
-    buffer, buffer_pins = buffer_block.buffer(str(folder / "buffer"))
-    cvcm = devices.generate([CVCM], folder / "core")[CVCM.name]
+    buffer, buffer_pins = buffer_block.buffer(folder / "buffer")
+    cvcm = mim_unit(devices.generate([CVCM], folder / "core")[CVCM.name], "mirga_core_cvcm_unit")
+    return lna, lna_pins, trim, trim_pins, buffer, buffer_pins, cvcm
+
+
+def core(folder=ROOT / "build" / "layout" / "core_devices"):
+    """The mirga_core cell, its blocks referenced from it, and its plan."""
+    lna, lna_pins, trim, trim_pins, buffer, buffer_pins, cvcm = blocks(folder)
     for block in (lna, trim, buffer):
         keep_core_labels(block)
+    plan = Plan(lna, lna_pins, trim, trim_pins, buffer, buffer_pins)
+    lna_pins, trim_pins, buffer_pins = plan.lna_pins, plan.trim_pins, plan.buffer_pins
+    lna_x, lna_y = plan.lna
+    buffer_x, buffer_y = plan.buffer
+    width, height = plan.width, plan.height
+    track = plan.track
+
+    cell = gdstk.Cell("mirga_core")
+    cell.add(gdstk.Reference(lna, plan.lna))
+    cell.add(gdstk.Reference(trim, plan.trim))
+    cell.add(gdstk.Reference(buffer, plan.buffer))
+    labels = {}
+
+    def lna_metal(name):
+        layer, (x, y) = lna_pins[name]
+        x0, y0, x1, y1 = metal_at(lna, layer, (x - lna_x, y - lna_y))
+        return layer, (x, y), (lna_x + x0, lna_y + y0, lna_x + x1, lna_y + y1)
 
     # --------------------------------------------------------------------------
-    # Block places
+    # vss: south strap, LNA column and east strip
     # --------------------------------------------------------------------------
 
-    (west, south), (east, north) = lna.bounding_box()
-    lna_x = snap(WEST_MARGIN - west)
-    lna_y = snap(STRAP_WIDTH + STRAP_GAP - south)
-    lna_east = lna_x + east
-    lna_pins = moved(lna_pins, lna_x, lna_y)
-    cell.add(gdstk.Reference(lna, (lna_x, lna_y)))
+    column_x0, column_x1 = track(VSS_COLUMN[0]), track(VSS_COLUMN[1])
+    stack_fill(cell, "met3", "met5", column_x0, 0, width, SOUTH_STRAP)
+    for layer in ("met3", "met4", "met5"):
+        rectangle(cell, layer, column_x0, SOUTH_STRAP - 0.5, column_x1, SOUTH_STRAP + 1.0)
 
-    trim_x = snap(lna_east + CHANNEL)
-    trim_y = snap(lna_pins["feedback_gate"][1][1] - trim_pins["gate_end"][1][1])
-    buffer_x = snap(trim_x + BUFFER_OFFSET)
-    buffer_y = snap(lna_pins["drain"][1][1] - buffer_pins["drain"][1][1])
-    cvcm_x = snap(trim_x + CVCM_X)
-    cvcm_y = snap(trim_y + TRIM_BOTTOM - CVCM_DROP - cvcm.bounding_box()[1][1])
-    if min(trim_y + TRIM_BOTTOM, buffer_y, cvcm_y) < STRAP_WIDTH + STRAP_GAP:
-        raise devices.LayoutError("the LNA's feedback and drain pins are too low for the east blocks")
+    # The LNA's rail runs into the column, which drops to the strap on met4
+    # and met5, with met3 as well except where feedback_gate crosses it
+    _, _, rail = lna_metal("vss")
+    _, (_, gate_y), _ = lna_metal("feedback_gate")
+    rectangle(cell, "met3", plan.lna_east - 0.5, rail[1], column_x1, rail[3])
+    crossing = (gate_y - RF_WIDTH / 2 - CROSSING_GAP, gate_y + RF_WIDTH / 2 + CROSSING_GAP)
+    stack_fill(cell, "met4", "met5", column_x0, SOUTH_STRAP + 1.0, column_x1, rail[3])
+    stack_fill(cell, "met3", "met4", column_x0, SOUTH_STRAP + 1.0, column_x1, crossing[0])
+    stack_fill(cell, "met3", "met4", column_x0, crossing[1], column_x1, rail[3])
 
-    cell.add(gdstk.Reference(trim, (trim_x, trim_y)))
-    cell.add(gdstk.Reference(buffer, (buffer_x, buffer_y)))
-    cell.add(gdstk.Reference(cvcm, (cvcm_x, cvcm_y)))
-    trim_pins = moved(trim_pins, trim_x, trim_y)
-    buffer_pins = moved(buffer_pins, buffer_x, buffer_y)
-    (_, _), (buffer_east, buffer_top) = buffer.bounding_box()
+    # East strip: one met3 sheet from the strap up into the buffer's vss
+    # sheet, around Cvcm's bottom plate
+    strip_x0 = plan.trim_east + STRIP_WEST
+    rectangle(cell, "met3", strip_x0, SOUTH_STRAP - 0.5, width, buffer_y + 1.0)
+    cell.add(gdstk.Reference(cvcm, plan.cvcm))
 
-    width = snap(buffer_x + buffer_east + EAST_MARGIN)
-    height = snap(max(lna_y + north, buffer_y + buffer_top) + STRAP_GAP + STRAP_WIDTH)
+    labels["vss"] = ("met3", (plan.vss_label_x(), 0.5))
 
     # --------------------------------------------------------------------------
-    # Supply straps
+    # vdd: north strap and LNA column
     # --------------------------------------------------------------------------
+    # met4 of the strap leaves a gap for rf_out, which crosses it to the
+    # north edge
 
-    vss_top = STRAP_WIDTH
-    vdd_bottom = height - STRAP_WIDTH
-    rectangle(cell, "met3", 0, 0, width, vss_top)
-    rectangle(cell, "met3", 0, vdd_bottom, width, height)
-    labels["vss"] = ("met3", (width / 2, STRAP_WIDTH / 2))
-    labels["vdd"] = ("met3", (width / 2, height - STRAP_WIDTH / 2))
+    north = plan.north_strap
+    layer, (rf_out_x, rf_out_y) = buffer_pins["rf_out"]
+    tab = metal_at(buffer, layer, (rf_out_x - buffer_x, rf_out_y - buffer_y))
+    gap = (buffer_x + tab[0] - 1.0, buffer_x + tab[2] + 1.0)
+    stack_fill(cell, "met3", "met5", track(VSS_COLUMN[0]), north, gap[0], height)
+    stack_fill(cell, "met3", "met5", gap[1], north, width, height)
+    rectangle(cell, "met3", track(VSS_COLUMN[0]), north, width, height)
+    rectangle(cell, "met5", track(VSS_COLUMN[0]), north, width, height)
+    rectangle(cell, layer, buffer_x + tab[0], buffer_y + tab[3] - 0.5, buffer_x + tab[2], height)
+    labels["rf_out"] = (layer, (rf_out_x, height - 0.5))
+    labels["vdd"] = ("met3", (snap((track(VDD_COLUMN[0]) + width) / 2), height - 0.5))
 
-    # Buffer vss from the Cvfollow bottom plate, vdd from the follower drains
-    half = SUPPLY_DROP / 2
-    x, y = buffer_pins["vss"][1]
-    rectangle(cell, "met3", x - half, vss_top - 0.5, x + half, buffer_y + 1.0)
-    x, y = buffer_pins["vdd"][1]
-    rectangle(cell, "met3", x - half, buffer_y + buffer_top - 1.0, x + half, vdd_bottom + 0.5)
+    # Buffer vdd up into the strap
+    layer, (x, y) = buffer_pins["vdd"]
+    band = metal_at(buffer, layer, (x - buffer_x, y - buffer_y))
+    rectangle(cell, "met3", buffer_x + band[0], plan.buffer_top - 0.5, buffer_x + band[2], north + 0.5)
+
+    # LNA vdd east into the channel and up on met5
+    _, _, band = lna_metal("vdd")
+    rectangle(cell, "met3", plan.lna_east - 0.5, band[1], track(VDD_COLUMN[1]), band[3])
+    stack_fill(cell, "met3", "met5", track(VDD_COLUMN[0]), band[1], track(VDD_COLUMN[1]), band[3])
+    rectangle(cell, "met5", track(VDD_COLUMN[0]), band[1], track(VDD_COLUMN[1]), north + 1.0)
 
     # --------------------------------------------------------------------------
     # RF nets
     # --------------------------------------------------------------------------
-    # feedback_gate and drain run straight east. feedback_drain steps down to
-    # the trim array's drain bus at the channel's east side, away from drain.
+    # feedback_gate turns down the westmost track and feedback_drain the
+    # next, so neither crosses the other. shunt leaves its pin above the
+    # array's drain pin, so it crosses feedback_drain once, on met4.
 
-    layer, (x, y) = lna_pins["feedback_gate"]
+    layer, (x, y), _ = lna_metal("feedback_gate")
     end_x, end_y = trim_pins["gate_end"][1]
-    feedback_route(cell, layer, [(x, y), (lna_east + FEEDBACK_VIA, end_y)], end_x)
+    feedback_route(cell, layer, [(x, y), (track(GATE_TRACK), y), (track(GATE_TRACK), end_y)], end_x)
 
-    layer, (x, y) = lna_pins["feedback_drain"]
+    layer, (x, y), _ = lna_metal("feedback_drain")
     end_x, end_y = trim_pins["drain_end"][1]
-    jog_x = lna_east + FEEDBACK_JOG
-    feedback_route(cell, layer, [(x, y), (jog_x, y), (jog_x, end_y), (lna_east + FEEDBACK_VIA, end_y)], end_x)
+    feedback_route(cell, layer, [(x, y), (track(DRAIN_TRACK), y), (track(DRAIN_TRACK), end_y)], end_x)
 
-    layer, (x, y) = lna_pins["drain"]
-    end_layer, (end_x, end_y) = buffer_pins["drain"]
+    layer, (x, y), _ = lna_metal("shunt")
+    end_layer, (end_x, end_y) = trim_pins["shunt"]
+    rectangle(cell, layer, x - 0.5, y - 0.5, track(SHUNT_VIA) + 1.0, y + 0.5)
+    via_square(cell, layer, end_layer, track(SHUNT_VIA), y, 1.0)
+    wire(cell, end_layer, [(track(SHUNT_VIA), y), (track(SHUNT_TRACK), y), (track(SHUNT_TRACK), end_y),
+                           (end_x, end_y)], RF_WIDTH)
+
+    # drain runs straight east onto the buffer's drain tab
+    layer, (x, y), _ = lna_metal("drain")
+    end_layer, (end_x, _) = buffer_pins["drain"]
+    tab = metal_at(buffer, end_layer, (end_x - buffer_x, buffer_pins["drain"][1][1] - buffer_y))
+    if not buffer_y + tab[1] + DRAIN_WIDTH / 2 <= y <= buffer_y + tab[3] - DRAIN_WIDTH / 2:
+        raise devices.LayoutError(f"the LNA's drain pin at y {y} misses the buffer's drain tab")
     via_square(cell, layer, end_layer, x, y)
-    wire(cell, end_layer, [(x, y), (end_x, end_y)], RF_WIDTH[end_layer])
+    wire(cell, end_layer, [(x - 0.5, y), (end_x, y)], DRAIN_WIDTH)
 
     # --------------------------------------------------------------------------
     # LNA pins
     # --------------------------------------------------------------------------
 
     for name in ("in", "src"):
-        layer, (x, y) = lna_pins[name]
-        _, y0, _, y1 = metal_at(lna, layer, (x - lna_x, y - lna_y))
-        rectangle(cell, layer, 0, lna_y + y0, x + 0.5, lna_y + y1)
+        layer, (x, y), box = lna_metal(name)
+        rectangle(cell, layer, 0, box[1], x + 0.5, box[3])
         labels[name] = (layer, (0.5, y))
 
-    # Bias lines step down the channel, the lowest turning first, so that none
-    # crosses another. vss lands on the strap and the rest on the south edge.
-    bias = sorted(BIAS_NETS, key=lambda name: lna_pins[name][1][1])
+    # Bias lines run up the channel to the north edge, the lowest pin
+    # turning furthest east, so that none crosses another
+    bias = sorted(BIAS_NETS, key=lambda name: -lna_pins[name][1][1])
     for index, name in enumerate(bias):
         layer, (x, y) = lna_pins[name]
-        track_x = lna_east + BIAS_FIRST + index * BIAS_PITCH
-        _, y0, _, y1 = metal_at(lna, layer, (x - lna_x, y - lna_y))
-        line_width = min(y1 - y0, 1.2)
-        wire(cell, layer, [(x, y), (track_x, y), (track_x, line_width / 2)], line_width)
-        if name == "vss":
-            stack_fill(cell, layer, "met3", track_x - line_width / 2, 1.0, track_x + line_width / 2, vss_top - 1.0)
-            vss_track_x = track_x
-        else:
-            labels[name] = (layer, (track_x, 0.5))
-
-    # vdd rises on met2 under the feedback_drain and drain routes
-    layer, (x, y) = lna_pins["vdd"]
-    riser_x = lna_east + VDD_RISER
-    half = VDD_WIDTH / 2
-    _, y0, _, y1 = metal_at(lna, layer, (x - lna_x, y - lna_y))
-    rectangle(cell, layer, x - 0.5, lna_y + y0, riser_x + half, lna_y + y1)
-    stack_fill(cell, "met2", layer, riser_x - half, lna_y + y0, riser_x + half, lna_y + y1)
-    rectangle(cell, "met2", riser_x - half, lna_y + y0, riser_x + half, height - 1.0)
-    stack_fill(cell, "met2", "met3", riser_x - half, vdd_bottom + 1.0, riser_x + half, height - 1.0)
+        track_x = track(BIAS_FIRST + index * BIAS_PITCH)
+        wire(cell, layer, [(x - 0.5, y), (track_x, y), (track_x, height - BIAS_WIDTH / 2)], BIAS_WIDTH)
+        labels[name] = (layer, (track_x, height - 0.5))
 
     # --------------------------------------------------------------------------
-    # Trim array bits, vss and vcm
+    # Trim array pins and Cvcm
     # --------------------------------------------------------------------------
-    # Each bit line leaves the array's west end and turns down, the lowest
-    # line first, east of the LNA's bias lines.
+    # The bit lines and vcm run down through the strap on met1. vcm also turns
+    # east inside the strap on met2, and rises to Cvcm's top plate between
+    # the trim array and the vss sheet.
 
-    bits = sorted((f"trim{bit}" for bit in range(4)), key=lambda name: -trim_pins[name][1][1])
-    for index, name in enumerate(bits):
-        _, (x, y) = trim_pins[name]
-        track_x = lna_east + TRIM_FIRST + index * TRIM_PITCH
-        wire(cell, "met2", [(x + 0.2, y), (track_x, y), (track_x, TRIM_WIDTH / 2)], TRIM_WIDTH)
-        labels[name] = ("met2", (track_x, 0.5))
+    for name in ("trim0", "trim1", "trim2", "trim3", "vcm"):
+        layer, (x, y) = trim_pins[name]
+        x0, _, x1, _ = metal_at(trim, layer, (x - plan.trim[0], y - plan.trim[1]))
+        rectangle(cell, layer, plan.trim[0] + x0, 0, plan.trim[0] + x1, y + 0.5)
+        labels[name] = (layer, (x, 0.25))
 
-    # Array vss west in met1, under the bias lines, to the LNA's vss line
-    _, (x, y) = trim_pins["vss"]
-    wire(cell, "met1", [(x + 0.2, y), (vss_track_x, y)], 0.3)
-    via_square(cell, "met1", "met2", vss_track_x, y, 0.6)
-
-    # Cvcm's bottom plate drops to the vss strap
-    rectangle(cell, "met3", cvcm_x, vss_top - 0.5, cvcm_x + CVCM_VIA_X - 5.0, cvcm_y + 1.0)
-
-    # vcm from the hold strips round the array's east end to a via over Cvcm,
-    # then on met4 through the top plate to the south edge
-    _, (x, y) = trim_pins["vcm"]
-    riser_x = trim_x + VCM_RISER_X
-    via_x = cvcm_x + CVCM_VIA_X
-    via_y = cvcm_y + cvcm.bounding_box()[1][1] + CVCM_VIA_RISE
-    wire(cell, "met2", [(x, y), (riser_x, y), (riser_x, via_y), (via_x, via_y)], TRIM_WIDTH)
-    via_square(cell, "met2", "met4", via_x, via_y, 1.0)
-    wire(cell, "met4", [(via_x, via_y), (via_x, 0.5)], 1.0)
-    labels["vcm"] = ("met4", (via_x, 0.5))
+    vcm_x = trim_pins["vcm"][1][0]
+    riser_x = plan.trim_east + VCM_RISER
+    plate = top_plate(cvcm)
+    plate_y = plan.cvcm[1] + (plate[1] + plate[3]) / 2
+    shapes.via(cell, "met1", "met2", vcm_x, VCM_Y)
+    wire(cell, "met2", [(vcm_x, VCM_Y), (riser_x, VCM_Y), (riser_x, plate_y)], 0.5)
+    via_square(cell, "met2", "met4", riser_x, plate_y, 0.8)
+    wire(cell, "met4", [(riser_x, plate_y), (plan.cvcm[0] + plate[0] + 1.0, plate_y)], 2.0)
 
     # --------------------------------------------------------------------------
-    # Buffer output and bias
+    # Buffer bias pins on the east edge
     # --------------------------------------------------------------------------
-
-    # rf_out drops from its tab to the south edge. The riser keeps 0.5 um
-    # from the Cout plate, because with the tab it is wide metal (met4.5b).
-    _, (x, y) = buffer_pins["rf_out"]
-    tab = metal_at(buffer, "met4", (x - buffer_x, y - buffer_y))
-    riser_x1 = buffer_x - 0.1
-    rectangle(cell, "met4", riser_x1 - RF_OUT_WIDTH, 0, riser_x1, buffer_y + (tab[1] + tab[3]) / 2)
-    labels["rf_out"] = ("met4", (riser_x1 - RF_OUT_WIDTH / 2, 0.5))
 
     for name in ("vfollow", "vsink"):
-        layer, (x, y) = buffer_pins[name]
-        rectangle(cell, layer, x - 0.5, y - 0.5, width, y + 0.5)
-        labels[name] = (layer, (width - 0.5, y))
+        labels[name] = buffer_pins[name]
 
     # --------------------------------------------------------------------------
     # Labels
@@ -283,16 +374,7 @@ def core(folder=ROOT / "build" / "layout" / "core_devices"):
 
     for name, (layer, (x, y)) in labels.items():
         shapes.label(cell, layer, name, snap(x), snap(y))
-    return cell
-
-
-def feedback_route(cell, start_layer, points, bus_x):
-    """An LNA feedback pin to a trim array bus: met3 across the channel, met2 onto the bus."""
-    wire(cell, "met3", points, RF_WIDTH["met3"])
-    via_square(cell, start_layer, "met3", *points[0])
-    via_x, via_y = points[-1]
-    via_square(cell, "met3", "met2", via_x, via_y, 0.8)
-    wire(cell, "met2", [(via_x, via_y), (bus_x, via_y)], RF_WIDTH["met2"])
+    return cell, plan
 
 
 # ------------------------------------------------------------------------------
@@ -300,8 +382,10 @@ def feedback_route(cell, start_layer, points, bus_x):
 # ------------------------------------------------------------------------------
 
 if __name__ == "__main__":
-    cell = core()
+    cell, plan = core()
     shapes.write_gds(cell, ROOT / "build" / "layout" / "mirga_core.gds")
     pins = {label.text: (next(name for name, key in shapes.LABEL_TYPES.items() if key == (label.layer, label.texttype)),
                          tuple(label.origin)) for label in cell.labels}
     shapes.describe(cell, pins)
+    for block, ohms in plan.vss_paths().items():
+        print(f"  vss path from the {block}'s pin: {ohms:.3f} ohm")
