@@ -210,6 +210,13 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     rectangle(cell, "met2", north[0], north[1], north[2], north[3])
     rectangle(cell, "met2", foot[0], north[1], foot[2], foot[3])
 
+    # Rfg's guard ring down to the vss link below it
+    ring = min(boxes(resistor, "li"), key=lambda box: box[1])
+    ring_y = ry + (ring[1] + ring[3]) / 2
+    shapes.cut_array(cell, "li", "met1", rx + (ring[0] + ring[2]) / 2, ring_y, columns=5)
+    rectangle(cell, "met1", rx + 0.2, VSS_LINK - 1.6, rx + 2.34, ry + ring[3])
+    stack_fill(cell, "met1", "met3", rx + 0.2, VSS_LINK - 1.6, rx + 2.34, VSS_LINK - 0.3)
+
     # vfollow from the south end into Cvfollow and east to the pin
     stack_fill(cell, "met1", "met4", *south)
     vfollow_y = snap((south[1] + south[3]) / 2)
