@@ -80,18 +80,25 @@ def plot(gds, output, window=None, cell_name="mirga_core", dpi=110):
                                            linewidths=0.2, alpha=alpha))
         handles.append(Patch(facecolor=colour, alpha=min(1.0, alpha * 2), label=name))
 
-    # Pins on the south edge stand close together, so their names are spread
-    # out above the edge on leader lines
+    # Pins on the south and north edges stand close together, so their names
+    # are spread out inside the edge on leader lines
     shown = [(text, x, y) for text, (x, y) in labels if x0 <= x <= x1 and y0 <= y <= y1]
-    south = sorted((item for item in shown if item[2] - y0 < 0.02 * (y1 - y0)), key=lambda item: item[1])
     gap = 0.022 * (x1 - x0)
-    for (text, x, y), text_x in zip(south, spread([item[1] for item in south], gap)):
-        axes.plot(x, y, "k.", markersize=3)
-        axes.annotate(text, (x, y), xytext=(text_x, y0 + 0.06 * (y1 - y0)), textcoords="data",
-                      fontsize=7, rotation=90, ha="center", va="bottom",
-                      arrowprops={"arrowstyle": "-", "lw": 0.4, "color": "k"})
+    margin = 0.02 * (y1 - y0)
+    edges = {
+        "south": ([item for item in shown if item[2] - y0 < margin], y0 + 0.06 * (y1 - y0), "bottom"),
+        "north": ([item for item in shown if y1 - item[2] < margin], y1 - 0.06 * (y1 - y0), "top"),
+    }
+    for row, text_y, align in edges.values():
+        row.sort(key=lambda item: item[1])
+        for (text, x, y), text_x in zip(row, spread([item[1] for item in row], gap)):
+            axes.plot(x, y, "k.", markersize=3)
+            axes.annotate(text, (x, y), xytext=(text_x, text_y), textcoords="data",
+                          fontsize=7, rotation=90, ha="center", va=align,
+                          arrowprops={"arrowstyle": "-", "lw": 0.4, "color": "k"})
+    on_edges = [item for row, _, _ in edges.values() for item in row]
     for text, x, y in shown:
-        if (text, x, y) not in south:
+        if (text, x, y) not in on_edges:
             east = x1 - x < 0.02 * (x1 - x0)
             axes.plot(x, y, "k.", markersize=3)
             axes.annotate(text, (x, y), xytext=(-2 if east else 2, 2), textcoords="offset points",
