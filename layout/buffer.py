@@ -12,8 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import devices
 import shapes
-from rows import finger_row, gate_bar, gate_pads, mim_grid, mim_unit, top_plate
-from shapes import boxes, cut_fill, place, rectangle, snap, stack_fill
+from rows import finger_row, gate_bar, gate_pads, mim_grid, mim_unit, ring_sides, top_plate
+from shapes import (array_ohms, boxes, cut_fill, fill_cuts, parallel_ohms, place, rectangle, snap,
+                    stack_fill, strap_ohms)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -77,13 +78,25 @@ ROUTE_WIDTH = 1.0
 TOP_EDGE    = 97.5
 EAST_EDGE   = 289.5
 
-VSS_WEST    = 229.5   # vss sheet, east of Rfg
+VSS_WEST    = 228.7   # vss sheet, from the vias of Rfg's ring
 VSS_NOTCH   = 252.4   # the sheet's top part starts east of the vsink stack
 VSS_LINK    = 18.0    # top of the link to the bypass plates
 VSINK_Y     = 50.0
 VSINK_PAD   = (-5.8, -0.6, -4.3, 0.625)   # from the sink's origin
 LINE_WIDTH  = 2.0     # vsink and vfollow on met4
 RF_OUT_TAB  = (11.0, 19.0)                 # across the top plate of Cout (1, 2)
+
+# Ring ties, from the device's origin. Each ring is tied along its sides,
+# with contacts on the ring and vias just outside it down to the vss sheet.
+SINK_RING      = (0.0, 0.0, 32.74)         # west, south and east side centre lines
+RESISTOR_RING  = (0.0, 0.0, 2.54)
+SINK_SOUTH_TIE = (0.3, 32.44)              # along the south side
+SINK_WEST_TIE  = (0.9, 3.0)                # along the west side, clear of the gate bar
+RESISTOR_SOUTH_TIE = (0.2, 2.34)
+RESISTOR_TIE   = (0.3, 47.7)               # along Rfg's east side
+TIE_REACH      = 0.9                       # met1 of a tie, out of the ring
+TIE_VIAS       = 0.3                       # vias start this far out of the ring
+CONTACT_PITCH  = 0.36
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +156,48 @@ def contact_line(cell, x0, y0, x1, y1):
 
 
 # ------------------------------------------------------------------------------
+# Ring ties
+# ------------------------------------------------------------------------------
+
+def contacts(length):
+    return int((length - 0.17) / CONTACT_PITCH + 1e-6) + 1
+
+
+def south_tie(cell, x0, x1, y):
+    """Contacts along a ring's south side on y, and vias below it up to met3."""
+    shapes.cut_array(cell, "li", "met1", (x0 + x1) / 2, y, columns=contacts(x1 - x0))
+    rectangle(cell, "met1", x0, y - TIE_REACH, x1, y + 0.115)
+    for lower, upper in (("met1", "met2"), ("met2", "met3")):
+        cut_fill(cell, lower, upper, x0, y - TIE_REACH, x1, y - TIE_VIAS)
+
+
+def upright_tie(cell, x, y0, y1, outward):
+    """Contacts along an upright ring side on x, and vias outside it (outward -1 west, 1 east)."""
+    shapes.cut_array(cell, "li", "met1", x, (y0 + y1) / 2, rows=contacts(y1 - y0 - 0.12))
+    rectangle(cell, "met1", x - 0.115 * outward, y0, x + TIE_REACH * outward, y1)
+    via_x0, via_x1 = sorted((x + TIE_VIAS * outward, x + TIE_REACH * outward))
+    for lower, upper in (("met1", "met2"), ("met2", "met3")):
+        cut_fill(cell, lower, upper, via_x0, y0, via_x1, y1)
+
+
+def tie_ohms(count, via_box):
+    """One side's tie: its contacts, then its vias up to met3."""
+    x0, y0, x1, y1 = via_box
+    return (array_ohms("li", "met1", count)
+            + array_ohms("met1", "met2", fill_cuts("met1", "met2", x0, y0, x1, y1))
+            + array_ohms("met2", "met3", fill_cuts("met2", "met3", x0, y0, x1, y1)))
+
+
+def check_ring(device_cell, ring):
+    """The generated ring must be where the ties and ground_paths take it."""
+    west, east = ring_sides(device_cell)
+    south = min(boxes(device_cell, "li"), key=lambda box: box[1])
+    found = (west, snap((south[1] + south[3]) / 2), east)
+    if any(abs(a - b) > 0.001 for a, b in zip(found, ring)):
+        raise devices.LayoutError(f"{device_cell.name} has its ring sides at {found}, not {ring}")
+
+
+# ------------------------------------------------------------------------------
 # Buffer cell
 # ------------------------------------------------------------------------------
 
@@ -185,6 +240,11 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     sink_source, sink_drain = finger_row(cell, sink, SINK_ORIGIN, SOURCE_BAND, DRAIN_BAND)
     gate_bar(cell, sink, SINK_ORIGIN, "bottom", VSINK_PAD[0], max(pad[2] for pad in gate_pads(sink)))
 
+    # Sink ring ties on the south and west sides, beside finger_row's on the east
+    check_ring(sink, SINK_RING)
+    south_tie(cell, sx + SINK_SOUTH_TIE[0], sx + SINK_SOUTH_TIE[1], sy + SINK_RING[1])
+    upright_tie(cell, sx + SINK_RING[0], sy + SINK_WEST_TIE[0], sy + SINK_WEST_TIE[1], -1)
+
     # Follower gate lead on met2, west over the ring and north to the route
     lead_x0, lead_x1 = fx + join[0] - 1.5, fx + join[1]
     cut_fill(cell, "met1", "met2", fx + join[0], fy + gate_high - 1.2, fx + join[1], fy + gate_high)
@@ -210,12 +270,10 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     rectangle(cell, "met2", north[0], north[1], north[2], north[3])
     rectangle(cell, "met2", foot[0], north[1], foot[2], foot[3])
 
-    # Rfg's guard ring down to the vss link below it
-    ring = min(boxes(resistor, "li"), key=lambda box: box[1])
-    ring_y = ry + (ring[1] + ring[3]) / 2
-    shapes.cut_array(cell, "li", "met1", rx + (ring[0] + ring[2]) / 2, ring_y, columns=5)
-    rectangle(cell, "met1", rx + 0.2, VSS_LINK - 1.6, rx + 2.34, ry + ring[3])
-    stack_fill(cell, "met1", "met3", rx + 0.2, VSS_LINK - 1.6, rx + 2.34, VSS_LINK - 0.3)
+    # Rfg's ring, its south side down to the vss link and its east side into the sheet
+    check_ring(resistor, RESISTOR_RING)
+    south_tie(cell, rx + RESISTOR_SOUTH_TIE[0], rx + RESISTOR_SOUTH_TIE[1], ry + RESISTOR_RING[1])
+    upright_tie(cell, rx + RESISTOR_RING[2], ry + RESISTOR_TIE[0], ry + RESISTOR_TIE[1], 1)
 
     # vfollow from the south end into Cvfollow and east to the pin
     stack_fill(cell, "met1", "met4", *south)
@@ -261,7 +319,61 @@ def buffer(folder=ROOT / "build" / "layout" / "buffer_devices"):
     return cell, pins
 
 
+# ------------------------------------------------------------------------------
+# Ground paths
+# ------------------------------------------------------------------------------
+# Resistance from each vss ring and bypass plate to the vss pin, worked out
+# from the constants that draw them, as the LNA's estimate is. A ring's sides
+# are taken in parallel, each through its own ties. The sheet is crossed
+# upright at its full width and then sideways at the height of its full-width
+# part, from the far end of a ring.
+
+def ground_paths():
+    """[(name, ohms)] from each vss ring and bypass plate to the vss pin."""
+    pin_x = (VSS_NOTCH + EAST_EDGE) / 2
+    sx, sy = SINK_ORIGIN
+    rx, ry = RESISTOR_ORIGIN
+    sheet_height = sy + VSINK_PAD[1] - 0.5
+    grid_east = 6 * MIM_PITCH + MIM_PLATE
+
+    def sheet(x, y):
+        return (strap_ohms(y, met3=EAST_EDGE - VSS_WEST)
+                + strap_ohms(abs(x - pin_x), met3=sheet_height))
+
+    def south_side(span, y):
+        return tie_ohms(contacts(span[1] - span[0]), (span[0], y - TIE_REACH, span[1], y - TIE_VIAS))
+
+    def upright_side(x, span, outward):
+        via_x0, via_x1 = sorted((x + TIE_VIAS * outward, x + TIE_REACH * outward))
+        return tie_ohms(contacts(span[1] - span[0] - 0.12), (via_x0, span[0], via_x1, span[1]))
+
+    # Ms: south, west and east sides, then the sheet
+    west, south, east = SINK_RING
+    band = (east - 0.15, SOURCE_BAND[0], east + 0.15, SOURCE_BAND[1])
+    east_side = (array_ohms("li", "met1", fill_cuts("li", "met1", *band))
+                 + array_ohms("met1", "met2", fill_cuts("met1", "met2", *band))
+                 + array_ohms("met2", "met3", fill_cuts("met2", "met3", 0.5, SOURCE_BAND[0] + 0.1,
+                                                        east + 0.1, SOURCE_BAND[1] - 0.1)))
+    sink = parallel_ohms(south_side(SINK_SOUTH_TIE, south), upright_side(west, SINK_WEST_TIE, -1), east_side)
+    paths = [("Ms ring", sink + sheet(sx + west, sy + south))]
+
+    # Rfg: south side into the link and east side into the sheet, from its far end
+    west, south, east = RESISTOR_RING
+    ring = parallel_ohms(south_side(RESISTOR_SOUTH_TIE, south), upright_side(east, RESISTOR_TIE, 1))
+    paths.append(("Rfg ring", ring + sheet(VSS_WEST, ry + RESISTOR_TIE[1])))
+
+    # Bypass plates: Cvfollow's half plate and the link, and Cvsink above it
+    square = strap_ohms(MIM_PLATE, met3=MIM_PLATE)
+    link = strap_ohms(VSS_WEST - grid_east, met3=VSS_LINK) + sheet(VSS_WEST, VSS_LINK / 2)
+    bridge = strap_ohms(MIM_PITCH - MIM_PLATE + 1.0, met3=BRIDGE)
+    paths.append(("Cvfollow plate", square / 2 + link))
+    paths.append(("Cvsink plate", square / 2 + bridge + square + link))
+    return paths
+
+
 if __name__ == "__main__":
     cell, pins = buffer()
     shapes.write_gds(cell, ROOT / "build" / "layout" / "buffer.gds")
     shapes.describe(cell, pins)
+    for name, ohms in ground_paths():
+        print(f"  vss path from {name}: {ohms:.3f} ohm")

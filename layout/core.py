@@ -18,7 +18,7 @@ import lna as lna_block
 import shapes
 import trim_array as trim_block
 from rows import mim_unit, top_plate
-from shapes import rectangle, snap, stack_fill, wire
+from shapes import rectangle, snap, stack_fill, strap_ohms, wire
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -36,25 +36,25 @@ SOUTH_STRAP   = 12.0     # vss, met3 to met5, the trim array on top
 NORTH_STRAP   = 8.0      # vdd, met3 to met5
 STRAP_GAP     = 1.0      # from the buffer's top edge to the vdd strap
 BLOCK_GAP     = 2.0      # trim array to buffer, clear of both capm layers (capm.11)
-CHANNEL       = 25.5     # from the LNA's east edge to the trim array
+CHANNEL       = 27.5     # from the LNA's east edge to the trim array
 
 # Channel tracks, from the LNA's east edge
 BIAS_FIRST    = 1.0      # bias lines on met2, the highest pin westmost
 BIAS_PITCH    = 1.6
 BIAS_WIDTH    = 0.8
-VSS_COLUMN    = (0.6, 14.6)
-VDD_COLUMN    = (6.6, 14.6)
-GATE_TRACK    = 16.5
-SHUNT_VIA     = 16.0     # shunt steps up to met4 west of the drain track
-DRAIN_TRACK   = 19.5
-SHUNT_TRACK   = 22.5
+VSS_COLUMN    = (0.6, 16.6)
+VDD_COLUMN    = (8.6, 16.6)
+GATE_VIA      = -1.0     # feedback_gate steps down to met2 on the LNA's own tab
+GATE_TRACK    = 18.5
+SHUNT_VIA     = 18.0     # shunt steps up to met4 west of the drain track
+DRAIN_TRACK   = 21.5
+SHUNT_TRACK   = 24.5
 
 # Widths
 RF_WIDTH      = 2.0      # feedback and shunt lines across the channel
 PIN_WIDTH     = 0.4      # the trim array's met2 feedback pins
 ENTRY         = 0.8      # last stretch of a feedback line at the pin's width
 DRAIN_WIDTH   = 4.0
-CROSSING_GAP  = 0.6      # vss column's met3 each side of the feedback_gate line
 
 # East strip: Cvcm and the buffer's vss drop
 STRIP_WEST    = 4.5      # vss sheet, from the trim array's east edge
@@ -71,15 +71,7 @@ CORE_NETS = {"in", "src", "rf_out", "low_gain", "trim0", "trim1", "trim2", "trim
 
 BIAS_NETS = ("vgate", "vcas", "low_gain", "vbleed")
 
-# ------------------------------------------------------------------------------
-# Ground path constants
-# ------------------------------------------------------------------------------
-# Sheet resistance of the drawn metal in ohm per square, from the kit's
-# nominal technology LEF, and a single cut of each via.
-
-SHEET    = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
-CUT_OHMS = {"via2": 3.41, "via3": 3.41, "via4": 0.38}
-
+STRAP_NAMES = ("strap", "column", "strip")
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -118,16 +110,16 @@ def keep_core_labels(block):
         block.remove(text)
 
 
-def sheet(*layers):
-    """Ohm per square of metal layers drawn over each other and joined."""
-    return 1 / sum(1 / SHEET[layer] for layer in layers)
-
-
 def feedback_route(cell, start, points, pin_x):
     """An LNA feedback pin across the channel on met3 and onto a trim array pin on met2."""
     via_square(cell, start, "met3", *points[0])
     wire(cell, "met3", points, RF_WIDTH)
-    via_x, via_y = points[-1]
+    entry(cell, points[-1], pin_x)
+
+
+def entry(cell, start, pin_x):
+    """From a met3 line down to met2 and east onto a trim array pin."""
+    via_x, via_y = start
     via_square(cell, "met3", "met2", via_x, via_y, 1.0)
     wire(cell, "met2", [(via_x, via_y), (pin_x - ENTRY, via_y)], 1.0)
     wire(cell, "met2", [(pin_x - ENTRY, via_y), (pin_x + 0.3, via_y)], PIN_WIDTH)
@@ -167,35 +159,61 @@ class Plan:
     def track(self, offset):
         return snap(self.lna_east + offset)
 
-    def vss_label_x(self):
-        # Where the LNA's path and the buffer's path to the vss pin are equal
-        lna_x = self.track(sum(VSS_COLUMN) / 2)
-        buffer_x = (self.trim_east + STRIP_WEST + self.width) / 2
-        lna_down, buffer_down = self.drops()
-        along = sheet("met3", "met4", "met5") / SOUTH_STRAP
-        return snap((lna_x + buffer_x + (buffer_down - lna_down) / along) / 2)
+    def strip_x0(self):
+        return snap(self.trim_east + STRIP_WEST)
 
-    def drops(self):
-        """Ohms of the LNA's vss column and of the buffer's vss strip, down to the strap's centre line."""
-        column = VSS_COLUMN[1] - VSS_COLUMN[0]
+    def feet(self, widths=None):
+        """{block: (ohms, x)}: from each block's vss pin down to the vss strap's
+        centre line, and where it lands on that line."""
+        widths = dict(widths or {})
+        for name, width in widths.items():
+            if name not in STRAP_NAMES:
+                raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
+            if not width > 0:
+                raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+        column = widths.get("column", VSS_COLUMN[1] - VSS_COLUMN[0])
+        strip = widths.get("strip", self.width - self.strip_x0())
         rail_y = self.lna_pins["vss"][1][1]
-        lna_down = sheet("met4", "met5") * (rail_y - SOUTH_STRAP / 2) / column
-        strip = self.width - self.trim_east - STRIP_WEST
-        buffer_down = SHEET["met3"] * (self.buffer[1] - SOUTH_STRAP / 2) / strip
-        return lna_down, buffer_down
-
-    def vss_paths(self):
-        """Ohms from each block's vss pin to the core's vss pin, through the core's metal.
-        The LNA's column is taken without its met3, and the vias are left out,
-        because each joint is a full array of cuts."""
-        label_x = self.vss_label_x()
-        along = sheet("met3", "met4", "met5") / SOUTH_STRAP
-        lna_down, buffer_down = self.drops()
+        buffer_x, buffer_y = self.buffer_pins["vss"][1]
         return {
-            "lna": lna_down + along * abs(label_x - self.track(sum(VSS_COLUMN) / 2)),
-            "trim_array": along * abs(label_x - self.trim_pins["vss"][1][0]),
-            "buffer": buffer_down + along * abs((self.trim_east + STRIP_WEST + self.width) / 2 - label_x),
+            "lna": (strap_ohms(rail_y - SOUTH_STRAP / 2, met3=column, met4=column, met5=column),
+                    self.track(sum(VSS_COLUMN) / 2)),
+            "trim_array": (0.0, self.trim_pins["vss"][1][0]),
+            "buffer": (strap_ohms(buffer_y - SOUTH_STRAP / 2, met3=strip, met5=strip),
+                       (self.strip_x0() + self.width) / 2),
         }
+
+    def vss_paths(self, label_x=None, widths=None):
+        """{block: ohms} from each block's vss pin to the core's vss pin, through
+        the core's metal. Each joint between stacked metals is a full via array
+        along the strap, so the metals count as parallel sheets."""
+        label_x = self.vss_label_x() if label_x is None else label_x
+        strap = dict(widths or {}).get("strap", SOUTH_STRAP)
+        return {block: ohms + strap_ohms(abs(label_x - x), met3=strap, met4=strap, met5=strap)
+                for block, (ohms, x) in self.feet(widths).items()}
+
+    def vss_label_x(self):
+        """The vss pin's place along the strap where the worst path from a ring is least."""
+        worst = {block: max((ohms for _, ohms in paths), default=0.0) for block, paths in block_paths().items()}
+        places = [x for _, x in self.feet().values()]
+        steps = int((max(places) - min(places)) / 0.5) + 1
+        candidates = [snap(min(places) + 0.5 * step) for step in range(steps)]
+        return min(candidates, key=lambda x: max(worst[block] + ohms
+                                                 for block, ohms in self.vss_paths(x).items()))
+
+    def ground_paths(self, widths=None):
+        """[(name, ohms)] from each ring and bypass plate of the LNA and the
+        buffer, and from the trim array's vss pin, to the core's vss pin."""
+        core = self.vss_paths(widths=widths)
+        paths = [(f"{block} {name}", ohms + core[block])
+                 for block, block_list in block_paths().items() for name, ohms in block_list]
+        return paths + [("trim_array vss pin", core["trim_array"])]
+
+
+def block_paths():
+    """Each block's own estimate from its rings and plates to its vss pin.
+    The trim array has none, so it starts at its pin."""
+    return {"lna": lna_block.ground_paths(), "trim_array": [], "buffer": buffer_block.ground_paths()}
 
 
 # ------------------------------------------------------------------------------
@@ -243,20 +261,18 @@ def core(folder=ROOT / "build" / "layout" / "core_devices"):
     for layer in ("met3", "met4", "met5"):
         rectangle(cell, layer, column_x0, SOUTH_STRAP - 0.5, column_x1, SOUTH_STRAP + 1.0)
 
-    # The LNA's rail runs into the column, which drops to the strap on met4
-    # and met5, with met3 as well except where feedback_gate crosses it
+    # The LNA's rail runs into the column, which drops to the strap on met3 to met5
     _, _, rail = lna_metal("vss")
-    _, (_, gate_y), _ = lna_metal("feedback_gate")
     rectangle(cell, "met3", plan.lna_east - 0.5, rail[1], column_x1, rail[3])
-    crossing = (gate_y - RF_WIDTH / 2 - CROSSING_GAP, gate_y + RF_WIDTH / 2 + CROSSING_GAP)
-    stack_fill(cell, "met4", "met5", column_x0, SOUTH_STRAP + 1.0, column_x1, rail[3])
-    stack_fill(cell, "met3", "met4", column_x0, SOUTH_STRAP + 1.0, column_x1, crossing[0])
-    stack_fill(cell, "met3", "met4", column_x0, crossing[1], column_x1, rail[3])
+    stack_fill(cell, "met3", "met5", column_x0, SOUTH_STRAP + 1.0, column_x1, rail[3])
 
-    # East strip: one met3 sheet from the strap up into the buffer's vss
-    # sheet, around Cvcm's bottom plate
-    strip_x0 = plan.trim_east + STRIP_WEST
+    # East strip: met3 and met5 from the strap up to the buffer's vss sheet,
+    # around Cvcm's bottom plate, and met4 as well above Cvcm
+    strip_x0 = plan.strip_x0()
+    cvcm_top = plan.cvcm[1] + cvcm.bounding_box()[1][1]
     rectangle(cell, "met3", strip_x0, SOUTH_STRAP - 0.5, width, buffer_y + 1.0)
+    rectangle(cell, "met5", strip_x0, SOUTH_STRAP - 0.5, width, buffer_y - 0.5)
+    stack_fill(cell, "met3", "met5", strip_x0, cvcm_top + 1.0, width, buffer_y - 0.5)
     cell.add(gdstk.Reference(cvcm, plan.cvcm))
 
     labels["vss"] = ("met3", (plan.vss_label_x(), 0.5))
@@ -297,9 +313,15 @@ def core(folder=ROOT / "build" / "layout" / "core_devices"):
     # next, so neither crosses the other. shunt leaves its pin above the
     # array's drain pin, so it crosses feedback_drain once, on met4.
 
+    # feedback_gate passes under the vss column on met2
     layer, (x, y), _ = lna_metal("feedback_gate")
     end_x, end_y = trim_pins["gate_end"][1]
-    feedback_route(cell, layer, [(x, y), (track(GATE_TRACK), y), (track(GATE_TRACK), end_y)], end_x)
+    via_x, track_x = track(GATE_VIA), track(GATE_TRACK)
+    via_square(cell, layer, "met2", via_x, y, 1.0)
+    wire(cell, "met2", [(via_x, y), (track_x, y)], RF_WIDTH)
+    via_square(cell, "met2", "met3", track_x, y, 1.0)
+    wire(cell, "met3", [(track_x, y), (track_x, end_y)], RF_WIDTH)
+    entry(cell, (track_x, end_y), end_x)
 
     layer, (x, y), _ = lna_metal("feedback_drain")
     end_x, end_y = trim_pins["drain_end"][1]
@@ -387,5 +409,6 @@ if __name__ == "__main__":
     pins = {label.text: (next(name for name, key in shapes.LABEL_TYPES.items() if key == (label.layer, label.texttype)),
                          tuple(label.origin)) for label in cell.labels}
     shapes.describe(cell, pins)
-    for block, ohms in plan.vss_paths().items():
-        print(f"  vss path from the {block}'s pin: {ohms:.3f} ohm")
+    print(f"  vss pin at x {plan.vss_label_x():.2f} um on the south edge")
+    for name, ohms in plan.ground_paths():
+        print(f"  vss path from {name:24s} {ohms:6.3f} ohm")

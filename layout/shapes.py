@@ -222,3 +222,49 @@ def describe(cell, pins):
     print(f"{cell.name}  {x1 - x0:.2f} x {y1 - y0:.2f} um, from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
     for name, (layer, (x, y)) in pins.items():
         print(f"  {name:15s} {layer}  {x:8.3f} {y:8.3f}")
+
+
+# ------------------------------------------------------------------------------
+# Buffer and core: ground path estimates
+# ------------------------------------------------------------------------------
+# Sheet and cut resistance in ohms from the kit's nominal technology LEF. A via
+# array counts its cuts in parallel but never below ARRAY_FLOOR, as the LNA's
+# estimate does.
+
+SHEET_OHMS  = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
+CUT_OHMS    = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+ARRAY_FLOOR = 0.15
+
+
+def fill_cuts(lower, upper, x0, y0, x1, y1):
+    """Number of cuts that cut_fill puts in a box, zero where none fits."""
+    _, size, space, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
+    side = max(lower_enclosure[0], upper_enclosure[0])
+    end = max(lower_enclosure[1], upper_enclosure[1])
+    margin_x, margin_y = (end, side) if x1 - x0 >= y1 - y0 else (side, end)
+    pitch = size + space
+    columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
+    rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
+    return max(columns, 0) * max(rows, 0)
+
+
+def array_ohms(lower, upper, cuts):
+    """A via array of this many cuts between two conductors."""
+    if cuts < 1:
+        raise ValueError(f"a {lower}-{upper} array needs a cut, not {cuts}")
+    name = CUTS[(lower, upper)][0]
+    return max(ARRAY_FLOOR, CUT_OHMS[name] / cuts)
+
+
+def strap_ohms(length, **widths):
+    """A strap of this length in um, its width on each metal drawn over the others."""
+    for layer, width in widths.items():
+        if not width > 0:
+            raise ValueError(f"a strap needs a width above zero on {layer}, not {width!r}")
+    if not length >= 0:
+        raise ValueError(f"a strap needs a length of zero or more, not {length!r}")
+    return length / sum(width / SHEET_OHMS[layer] for layer, width in widths.items())
+
+
+def parallel_ohms(*ohms):
+    return 1.0 / sum(1.0 / value for value in ohms)
