@@ -28,7 +28,8 @@ from shapes import rectangle, snap, stack_fill, strap_ohms, wire
 # the trim array sits on the vss strap along the south edge and the buffer
 # sits on the trim array, so the two stack to the LNA's height. Cvcm and
 # the buffer's vss drop share the strip east of the trim array, where the
-# buffer is wider. The vdd strap runs along the north edge, over the buffer.
+# buffer is wider. The LNA's vss drops to the strap in a column down the
+# channel, and the vdd strap runs along the north edge, over the buffer.
 
 WEST_MARGIN   = 1.0
 SOUTH_MARGIN  = 1.0      # below the LNA
@@ -71,6 +72,7 @@ CORE_NETS = {"in", "src", "rf_out", "low_gain", "trim0", "trim1", "trim2", "trim
 
 BIAS_NETS = ("vgate", "vcas", "low_gain", "vbleed")
 
+# Straps whose width a ground path estimate may replace
 STRAP_NAMES = ("strap", "column", "strip")
 
 # ------------------------------------------------------------------------------
@@ -309,11 +311,11 @@ def core(folder=ROOT / "build" / "layout" / "core_devices"):
     # --------------------------------------------------------------------------
     # RF nets
     # --------------------------------------------------------------------------
-    # feedback_gate turns down the westmost track and feedback_drain the
-    # next, so neither crosses the other. shunt leaves its pin above the
-    # array's drain pin, so it crosses feedback_drain once, on met4.
+    # feedback_gate passes under the vss column on met2 and turns down the
+    # westmost track, feedback_drain the next, so neither crosses the other.
+    # shunt leaves its pin above the array's drain pin, so it crosses
+    # feedback_drain once, on met4.
 
-    # feedback_gate passes under the vss column on met2
     layer, (x, y), _ = lna_metal("feedback_gate")
     end_x, end_y = trim_pins["gate_end"][1]
     via_x, track_x = track(GATE_VIA), track(GATE_TRACK)
