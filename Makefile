@@ -8,7 +8,7 @@ CONFIG   := signoff/mirga.toml
 BENCHES  := sparam noise stability trim model tran
 PACKAGES := numpy scipy scikit-rf gdstk matplotlib pytest
 
-.PHONY: setup sim layout plots crossing large-signal two-tone nominal-gains second test pytest signoff clean
+.PHONY: setup sim layout plots crossing large-signal two-tone nominal-gains test pytest signoff clean
 
 # --------------------------------------------------------------------------
 # Setup
@@ -88,19 +88,6 @@ two-tone: layout
 	  grep '^two_tone ' build/crossing/two_tone.$$(echo $$point | tr ':' '.').log; \
 	done
 	$(PYTHON) -m mirga.twotone table build/crossing/two_tone.*.*.*/ --out build/crossing/two_tone.csv
-
-# --------------------------------------------------------------------------
-# Second design, outside CI
-# --------------------------------------------------------------------------
-# The schematic of spice/second with estimated plate and wire loads, at
-# every corner and row point without mismatch. Its trim bench prints the
-# picked codes and the rows there, which benches/second.toml does not hold.
-second: setup
-	@mkdir -p build
-	@signoff sim benches/second.toml sparam noise stability tran trim -j 4 --samples 0 --out build/second \
-	  > build/second.log 2>&1; if [ $$? -gt 1 ] || grep -q 'not measured' build/second.log; then cat build/second.log; exit 1; fi
-	@grep '^row ' build/second.log
-	@grep '^trim ' build/second.log | sed 's/, gain_high_pretrim.*//'
 
 # --------------------------------------------------------------------------
 # Nominal gain per code for the production trim

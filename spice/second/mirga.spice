@@ -1,18 +1,0 @@
-* ==========================================================================
-* mirga.spice
-* Second-design top: core, bias and coils
-* ==========================================================================
-* benches/second.toml lists this cell, so it takes the place of the
-* first design's top cell that the decks include.
-
-.include ../coils.spice
-
-.subckt mirga rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss
-Xcore   in src rf_out low_gain trim0 trim1 trim2 trim3
-+ vgate vcas vcm vfollow vsink vbleed vdd vss mirga_core
-Xbias   iref low_gain vgate vcas vcm vfollow vsink vbleed vdd vss mirga_bias
-* Lg 2.8 nH, tuned with the estimated plates at the gate
-Xlg     rf_in in  coil inductance=2.8n
-* Ls 0.45 nH to the package ground
-Xls     src   vss coil inductance=0.45n
-.ends mirga
