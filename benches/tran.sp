@@ -15,6 +15,18 @@
 .control
 set num_threads=1
 save rf_in rf_out xdut.xcore.drain xdut.vgate vdd Vsupply#branch
+
+* settled drain in each range
+op
+let drain_op = v(xdut.xcore.drain)
+set final_high = $&drain_op
+let supply = v(vdd)
+alter Vlow dc = $&supply
+op
+let drain_op = v(xdut.xcore.drain)
+set final_low = $&drain_op
+alter Vlow dc = 0
+
 tran 20p 3.1u 0 20p uic
 
 * power, high range
@@ -30,26 +42,48 @@ let gain_high_db = 20 * log10(out_high / in_high)
 let gain_low_db  = 20 * log10(out_low / in_low)
 let function_db  = max(abs(gain_high_db - 12), abs(gain_low_db - 3))
 
-* settling of the drain to 5 mV
-meas tran drain_high FIND v(xdut.xcore.drain) AT=1.39u
-meas tran drain_low  FIND v(xdut.xcore.drain) AT=2.99u
-let high_upper = drain_high + 5m
-let high_lower = drain_high - 5m
-let low_upper  = drain_low + 5m
-let low_lower  = drain_low - 5m
+print gain_high_db gain_low_db function_db power_mw
+
+* Settling is timed in a second run without the tone, because the drain
+* can still be outside its band when the high-range window opens at
+* 1.4 us. With no tone a 1 ns step holds (within 1 ns of a 20 ps run).
+alterparam tone_peak = 0
+reset
+tran 1n 3.1u 0 1n uic
+
+* settling of the drain to 5 mV of its op value
+let drain_final_high = $final_high
+let drain_final_low  = $final_low
+meas tran drain_end_high FIND v(xdut.xcore.drain) AT=1.6u
+let drain_end_low = v(xdut.xcore.drain)[length(v(xdut.xcore.drain)) - 1]
+let high_upper = drain_final_high + 5m
+let high_lower = drain_final_high - 5m
+let low_upper  = drain_final_low + 5m
+let low_lower  = drain_final_low - 5m
 * A bound that the drain never crosses leaves its time at 0
 let power_up_lower = 0
 let power_up_upper = 0
 let range_lower = 1.6u
 let range_upper = 1.6u
-meas tran power_up_lower WHEN v(xdut.xcore.drain)=$&high_lower CROSS=LAST from=0 to=1.39u
-meas tran power_up_upper WHEN v(xdut.xcore.drain)=$&high_upper CROSS=LAST from=0 to=1.39u
-meas tran range_lower    WHEN v(xdut.xcore.drain)=$&low_lower  CROSS=LAST from=1.6u to=2.99u
-meas tran range_upper    WHEN v(xdut.xcore.drain)=$&low_upper  CROSS=LAST from=1.6u to=2.99u
-let settle_power_up_us = max(power_up_lower, power_up_upper) * 1e6
-let settle_range_us    = (max(range_lower, range_upper) - 1.6u) * 1e6
+meas tran power_up_lower WHEN v(xdut.xcore.drain)=$&high_lower CROSS=LAST from=0 to=1.6u
+meas tran power_up_upper WHEN v(xdut.xcore.drain)=$&high_upper CROSS=LAST from=0 to=1.6u
+meas tran range_lower    WHEN v(xdut.xcore.drain)=$&low_lower  CROSS=LAST from=1.6u to=3.1u
+meas tran range_upper    WHEN v(xdut.xcore.drain)=$&low_upper  CROSS=LAST from=1.6u to=3.1u
+print drain_final_high drain_final_low drain_end_high drain_end_low
 
-print gain_high_db gain_low_db function_db power_mw settle_power_up_us settle_range_us
+* A drain still outside its band at the end of a window gives no time
+if abs(drain_end_high - drain_final_high) < 5m
+  let settle_power_up_us = max(power_up_lower, power_up_upper) * 1e6
+  print settle_power_up_us
+else
+  echo power-up not settled: drain outside its band at 1.6 us
+end
+if abs(drain_end_low - drain_final_low) < 5m
+  let settle_range_us = (max(range_lower, range_upper) - 1.6u) * 1e6
+  print settle_range_us
+else
+  echo range change not settled: drain outside its band at 3.1 us
+end
 .endc
 
 .end
