@@ -44,40 +44,48 @@ let function_db  = max(abs(gain_high_db - 12), abs(gain_low_db - 3))
 
 print gain_high_db gain_low_db function_db power_mw
 
-* Settling is timed in a second run without the tone, because the drain
-* can still be outside its band when the high-range window opens at
-* 1.4 us. With no tone a 1 ns step holds (within 1 ns of a 20 ps run).
+* Settling is timed in runs without the tone, because the drain can still
+* be outside its band when the high-range window opens at 1.4 us. With no
+* tone a 1 ns step holds (within 1 ns of a 20 ps run). The power-up run
+* keeps the high range to its end, so that a slow approach is timed whole.
 alterparam tone_peak = 0
+alterparam range_change = 10u
 reset
 tran 1n 3.1u 0 1n uic
 
-* settling of the drain to 5 mV of its op value
+* power-up settling to 5 mV of the op
 let drain_final_high = $final_high
-let drain_final_low  = $final_low
-meas tran drain_end_high FIND v(xdut.xcore.drain) AT=1.6u
-let drain_end_low = v(xdut.xcore.drain)[length(v(xdut.xcore.drain)) - 1]
+let drain_end_high = v(xdut.xcore.drain)[length(v(xdut.xcore.drain)) - 1]
 let high_upper = drain_final_high + 5m
 let high_lower = drain_final_high - 5m
-let low_upper  = drain_final_low + 5m
-let low_lower  = drain_final_low - 5m
 * A bound that the drain never crosses leaves its time at 0
 let power_up_lower = 0
 let power_up_upper = 0
-let range_lower = 1.6u
-let range_upper = 1.6u
-meas tran power_up_lower WHEN v(xdut.xcore.drain)=$&high_lower CROSS=LAST from=0 to=1.6u
-meas tran power_up_upper WHEN v(xdut.xcore.drain)=$&high_upper CROSS=LAST from=0 to=1.6u
-meas tran range_lower    WHEN v(xdut.xcore.drain)=$&low_lower  CROSS=LAST from=1.6u to=3.1u
-meas tran range_upper    WHEN v(xdut.xcore.drain)=$&low_upper  CROSS=LAST from=1.6u to=3.1u
-print drain_final_high drain_final_low drain_end_high drain_end_low
-
-* A drain still outside its band at the end of a window gives no time
+meas tran power_up_lower WHEN v(xdut.xcore.drain)=$&high_lower CROSS=LAST
+meas tran power_up_upper WHEN v(xdut.xcore.drain)=$&high_upper CROSS=LAST
+print drain_final_high drain_end_high
+* A drain still outside its band at the end of a run gives no time
 if abs(drain_end_high - drain_final_high) < 5m
   let settle_power_up_us = max(power_up_lower, power_up_upper) * 1e6
   print settle_power_up_us
 else
-  echo power-up not settled: drain outside its band at 1.6 us
+  echo power-up not settled: drain outside its band at 3.1 us
 end
+
+alterparam range_change = 1.6u
+reset
+tran 1n 3.1u 0 1n uic
+
+* range settling to 5 mV of the op
+let drain_final_low = $final_low
+let drain_end_low = v(xdut.xcore.drain)[length(v(xdut.xcore.drain)) - 1]
+let low_upper = drain_final_low + 5m
+let low_lower = drain_final_low - 5m
+let range_lower = 1.6u
+let range_upper = 1.6u
+meas tran range_lower WHEN v(xdut.xcore.drain)=$&low_lower CROSS=LAST from=1.6u to=3.1u
+meas tran range_upper WHEN v(xdut.xcore.drain)=$&low_upper CROSS=LAST from=1.6u to=3.1u
+print drain_final_low drain_end_low
 if abs(drain_end_low - drain_final_low) < 5m
   let settle_range_us = (max(range_lower, range_upper) - 1.6u) * 1e6
   print settle_range_us
