@@ -140,3 +140,27 @@ where code 7 lay 0.12 dB from it.
 
 Fix: a pick that is the only code measured so far has its neighbour on the
 target's side measured, so every range takes 2 or 3 measurements.
+
+## 13. Settling was timed against a value still moving
+
+The tran bench took the drain's final value from the run itself, at
+1.39 us after power-up and at 2.99 us after the range change. At ss,
+-40 C and 1.71 V the drain read 1.12525 V at 1.39 us, while the operating
+point of the high range is 1.11857 V, so the 5 mV band sat 6.7 mV away
+from the final value and the row read 1.35 us. The drain was still falling
+when the value was taken, and the tone window from 1.4 us hid the rest of
+its approach. The last whole run read at most 1.35 us at every point,
+although at ss and 85 C the drain falls through its band, undershoots by
+up to 7.9 mV and returns to it only after 1.7 us.
+
+Fix: the bench solves the operating point of each range before the
+transient. The fixture's sources carry their settled levels as dc values,
+which an op takes and a uic transient ignores. Both settling times are
+then taken in runs without the tone, power-up in a run that keeps the high
+range to 3.1 us and the range change in the usual run, and a drain still
+outside its band at the end of a run prints no time, so the row fails as
+not measured. settle_power_up now reads 1.41 us at ss, -40 C, 1.71 V and
+1.72 us at worst (ss, 85 C, 1.89 V), and settle_range 0.78 us and 0.88 us
+at the same points. Gain, power and function are unchanged to the last
+digit.
+
