@@ -113,6 +113,7 @@ def mu_min(network, band=None):
 
 SPARAM_FILES = ("sparam_high", "sparam_low")
 STABILITY_FILES = ("stability_high_code00", "stability_high_code15", "stability_low_code00", "stability_low_code15")
+DRIVE_CASES = tuple(f"{name}_code{code:02d}" for name in ("high", "low") for code in (0, 8, 15))
 
 
 def run_folder():
@@ -155,6 +156,26 @@ def stability_figures(folder):
     return worst | each
 
 
+def drive_figures(folder):
+    """Each case through 2 kohm against its ideal drive, and the match at code 8 through 2 kohm."""
+    gain_shifts, s11_shifts, s11_driven = {}, {}, {}
+    for case in DRIVE_CASES:
+        ideal = through_touchstone(folder, f"drive_{case}_ideal")
+        driven = through_touchstone(folder, f"drive_{case}_2k")
+        gain_shifts[case] = gain_at_db(driven) - gain_at_db(ideal)
+        s11_shifts[case] = s11_worst_db(driven) - s11_worst_db(ideal)
+        s11_driven[case] = s11_worst_db(driven)
+    worst = {
+        "s11_driven_db": max(s11_driven["high_code08"], s11_driven["low_code08"]),
+        "gain_shift_db": max(map(abs, gain_shifts.values())),
+        "s11_shift_db":  max(map(abs, s11_shifts.values())),
+    }
+    each = {"s11_driven_high_db": s11_driven["high_code08"], "s11_driven_low_db": s11_driven["low_code08"]}
+    each |= {f"gain_shift_{case}_db": value for case, value in gain_shifts.items()}
+    each |= {f"s11_shift_{case}_db": value for case, value in s11_shifts.items()}
+    return worst | each
+
+
 def print_figures(figures):
     width = max(map(len, figures))
     for name, value in figures.items():
@@ -173,9 +194,9 @@ def report(program, figures):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m mirga.sparam",
                                      description="Reduce the wrdata files in $SIGNOFF_DIR to figures.")
-    parser.add_argument("bench", choices=("sparam", "stability"))
+    parser.add_argument("bench", choices=("sparam", "stability", "control_drive"))
     options = parser.parse_args(arguments)
-    reduce = {"sparam": sparam_figures, "stability": stability_figures}[options.bench]
+    reduce = {"sparam": sparam_figures, "stability": stability_figures, "control_drive": drive_figures}[options.bench]
     try:
         figures = reduce(run_folder())
     except (TouchstoneError, ValueError) as error:

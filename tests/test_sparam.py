@@ -348,3 +348,58 @@ def test_command_line_module(tmp_path):
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "stability_high_code00.txt" in done.stderr and done.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Control drive
+# ------------------------------------------------------------------------------
+
+def write_drive_cases(folder, gain_shifts, s11_ideal, s11_driven):
+    grid = np.linspace(0.3e9, 2e9, 171)
+    for case in sparam.DRIVE_CASES:
+        write_wrdata(folder / f"drive_{case}_ideal.txt", with_gains(grid, np.full(171, 12.0), s11=s11_ideal[case]))
+        write_wrdata(folder / f"drive_{case}_2k.txt",
+                     with_gains(grid, np.full(171, 12.0 + gain_shifts[case]), s11=s11_driven[case]))
+
+
+STEADY_S11 = dict.fromkeys(sparam.DRIVE_CASES, 0.2)
+
+
+@pytest.mark.parametrize("gain_shifts, s11_driven, expected", [
+    # Largest gain shift negative in the high range, worse code-8 match in the low range
+    ({"high_code00": -0.3, "high_code08": 0.05, "high_code15": 0.0,
+      "low_code00": 0.1, "low_code08": -0.02, "low_code15": 0.2},
+     STEADY_S11 | {"high_code08": 0.25, "low_code08": 0.4},
+     (0.3, 20 * math.log10(0.4), 20 * math.log10(0.4 / 0.2))),
+    # Largest gain shift positive in the low range, worse code-8 match in the high range
+    ({"high_code00": 0.1, "high_code08": -0.02, "high_code15": 0.2,
+      "low_code00": -0.05, "low_code08": 0.0, "low_code15": 0.5},
+     STEADY_S11 | {"high_code08": 0.4, "low_code08": 0.25, "low_code15": 0.05},
+     (0.5, 20 * math.log10(0.4), 20 * math.log10(0.2 / 0.05))),
+])
+def test_control_drive_command(tmp_path, monkeypatch, capsys, gain_shifts, s11_driven, expected):
+    write_drive_cases(tmp_path, gain_shifts, STEADY_S11, s11_driven)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    assert sparam.main(["control_drive"]) == 0
+    printed = figures(capsys.readouterr().out)
+    gain_shift, s11_driven_db, s11_shift = expected
+    assert printed["gain_shift_db"] == pytest.approx(gain_shift, abs=1e-4)
+    assert printed["s11_driven_db"] == pytest.approx(s11_driven_db, abs=1e-4)
+    assert printed["s11_shift_db"] == pytest.approx(s11_shift, abs=1e-4)
+    assert printed["gain_shift_high_code00_db"] == pytest.approx(gain_shifts["high_code00"], abs=1e-4)
+    assert printed["s11_driven_high_db"] == pytest.approx(20 * math.log10(s11_driven["high_code08"]), abs=1e-4)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda path: path.unlink(),
+    lambda path: path.write_text(path.read_text().replace("e+09", "e+0x", 1)),
+    lambda path: path.write_text("\n".join(path.read_text().splitlines()[:60]) + "\n"),
+])
+def test_control_drive_bad_case_fails(tmp_path, monkeypatch, capsys, spoil):
+    write_drive_cases(tmp_path, dict.fromkeys(sparam.DRIVE_CASES, 0.0), STEADY_S11, STEADY_S11)
+    spoil(tmp_path / "drive_low_code15_2k.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert sparam.main(["control_drive"]) != 0
+    captured = capsys.readouterr()
+    assert "drive_low_code15_2k" in captured.err and captured.out == ""
