@@ -7,12 +7,20 @@
 
 .include coils.spice
 
+* package, none by default
+.param pad_capacitance = 0 src_bond_inductance = 0
+
 .subckt mirga rf_in rf_out low_gain trim0 trim1 trim2 trim3 iref vdd vss
 Xcore   in src rf_out low_gain trim0 trim1 trim2 trim3
 + vgate vcas vcm vfollow vsink vdd vss mirga_core
 Xbias   iref low_gain vgate vcas vcm vfollow vsink vdd vss mirga_bias
 * Lg 2.5 nH, sized with the loop phase and the MIM plates on the input
 Xlg     rf_in in  coil inductance=2.5n
-* Ls 0.35 nH to the package ground
-Xls     src   vss coil inductance=0.35n
+* Ls 0.35 nH, the whole source return while the bond below is 0
+Xls     src   src_bond coil inductance=0.35n
+* Pad at rf_in and a bond wire in the source return, both set only by
+* package runs. The bond is lossless, because its loss is small beside
+* the coil's.
+Cpad    rf_in    vss {pad_capacitance}
+Lbond   src_bond vss {src_bond_inductance}
 .ends mirga
