@@ -5,10 +5,10 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/mirga.toml
-BENCHES  := sparam noise stability trim model tran
+BENCHES  := sparam noise stability control_drive trim model tran
 PACKAGES := numpy scipy scikit-rf gdstk matplotlib pytest
 
-.PHONY: setup sim layout plots crossing large-signal two-tone nominal-gains test pytest signoff clean
+.PHONY: setup sim layout plots crossing large-signal two-tone package well-junction nominal-gains test pytest signoff clean
 
 # --------------------------------------------------------------------------
 # Setup
@@ -88,6 +88,51 @@ two-tone: layout
 	  grep '^two_tone ' build/crossing/two_tone.$$(echo $$point | tr ':' '.').log; \
 	done
 	$(PYTHON) -m mirga.twotone table build/crossing/two_tone.*.*.*/ --out build/crossing/two_tone.csv
+
+# --------------------------------------------------------------------------
+# Package and well junction, outside CI
+# --------------------------------------------------------------------------
+# Each point is CORNER:VDD:TEMP:HIGH:LOW. HIGH and LOW are the codes that
+# the trim picked at the corner with 27 C and 1.8 V (signoff sim
+# signoff/mirga.toml trim --corner ss|ff --at vdd=1.8 --at temp=27
+# --samples 0). Every run is made bare and with its parts, two at a time.
+PACKAGE_POINTS := ss:1.71:-40:10:12 ff:1.71:85:3:4
+PACKAGE_PARTS  := --at pad_capacitance=0.3e-12 --at src_bond_inductance=0.5e-9
+WELL_BARE      := --at well_capacitance=0
+WELL_PARTS     := --at well_capacitance=0.1e-12
+
+package: layout
+	@mkdir -p build/package
+	@for point in $(PACKAGE_POINTS); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  for code in 8 $$4 $$5; do echo sparam:$$1:$$2:$$3:$$code; done; \
+	  for code in 8 $$4; do echo noise:$$1:$$2:$$3:$$code; done; \
+	done | sort -u | xargs -P 2 -n 1 sh -c '\
+	  set -- $$(echo $$1 | tr ":" " "); \
+	  for build in bare package; do \
+	    parts=; [ $$build = package ] && parts="$(PACKAGE_PARTS)"; \
+	    run=build/package/$$build.$$1.$$2.$$3.$$4.code$$5; \
+	    signoff sim $(CROSSING) $$1 -j 1 --corner $$2 --at vdd=$$3 --at temp=$$4 --at code=$$5 $$parts \
+	      --samples 0 --out $$run > $$run.log 2>&1; \
+	    if [ $$? -gt 1 ] || grep -q "not measured" $$run.log; then cat $$run.log; exit 255; fi; \
+	  done' point
+	@for log in build/package/*.log; do grep -H -E '^(sparam|noise) ' $$log; done
+
+well-junction: layout
+	@mkdir -p build/well_junction
+	@for point in $(PACKAGE_POINTS); do \
+	  set -- $$(echo $$point | tr ':' ' '); \
+	  for code in 8 $$4; do echo $$1:$$2:$$3:$$code; done; \
+	done | sort -u | xargs -P 2 -n 1 sh -c '\
+	  set -- $$(echo $$1 | tr ":" " "); \
+	  for build in bare well; do \
+	    parts="$(WELL_BARE)"; [ $$build = well ] && parts="$(WELL_PARTS)"; \
+	    run=build/well_junction/$$build.$$1.$$2.$$3.code$$4; \
+	    signoff sim $(CROSSING) well_junction -j 1 --corner $$1 --at vdd=$$2 --at temp=$$3 --at code=$$4 $$parts \
+	      --samples 0 --out $$run > $$run.log 2>&1; \
+	    if [ $$? -gt 1 ] || grep -q "not measured" $$run.log; then cat $$run.log; exit 255; fi; \
+	  done' point
+	@for log in build/well_junction/*.log; do grep -H '^well_junction ' $$log; done
 
 # --------------------------------------------------------------------------
 # Nominal gain per code for the production trim
