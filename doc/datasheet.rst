@@ -129,12 +129,16 @@ Load at rf_out             100 ohm
 Reference current at iref  100 uA at 27 C, scaled by T / 300.15 K, flowing into the pin
 Control pins               static, driven to 0 V or vdd
 Trim                       once per part at 27 C and 1.8 V, then held
+Source return              Ls (0.35 nH) as the whole return, bond wire included
+Pad at rf_in               none
 =========================  ============================================================
 
 The reference current comes from a constant-gm generator on the host chip.
 The benches make it with a behavioural current source of the simulator
 temperature, outside the IP. The control pins drive transistor gates
-directly, so only the two rail levels below were simulated.
+directly, so only the two rail levels below were simulated. A host that
+drives them through 2 kohm keeps the match but moves the gain by up to
+0.215 dB (section 4.6).
 
 ========  =================  ====================================
 Pin       0 V                vdd
@@ -281,7 +285,13 @@ The tran bench starts with all nodes at 0 V, ramps the supply and the
 reference in 0.2 us, changes the range at 1.6 us and measures the gain with
 a -30 dBm tone at 1 GHz in a window of each range, before trim at code 8.
 The row function takes the larger error of the two ranges against 12 dB
-and 3 dB, and the settling rows time the LNA drain into a 5 mV band.
+and 3 dB. The settling rows time the LNA drain into a 5 mV band around
+its operating point in each range, which the bench solves first. They are
+taken in runs without the tone, and the power-up run keeps the high range
+to 3.1 us. The settling figures come from `signoff sim signoff/mirga.toml
+tran -j 2 --samples 0` over every point of the rows, run after this
+change of the bench, and the others from the last whole signoff run, which
+they equal to the last digit.
 
 ================  =====  =====  =================  =======  ====  ====  =======
 Row               Limit  Worst  Worst at           Typical  Best  Unit  Status
@@ -289,12 +299,14 @@ Row               Limit  Worst  Worst at           Typical  Best  Unit  Status
 function_typical  <= 1   0.35   tt                 0.35     0.35  dB    met
 function          <= 3   2.76   ff, 85 C, 1.71 V   0.35     0.32  dB    met
 power_high        <= 38  20.4   tt                 20.37    20.4  mW    met
-settle_power_up   <= 1   1.35   ss, -40 C, 1.71 V  1.13     0.90  us    pending
+settle_power_up   <= 1   1.72   ss, 85 C, 1.89 V   1.11     0.90  us    pending
 settle_range      <= 1   0.88   ss, 85 C, 1.89 V   0.66     0.47  us    met
 ================  =====  =====  =================  =======  ====  ====  =======
 
 The typical gains in transient are 11.65 dB and 3.11 dB (run 4). The row
-settle_power_up misses at the typical point as well. The supply current at
+settle_power_up misses at the typical point as well, and at every ss and tt
+point. Hot at ss the drain falls through its band, undershoots it by up to
+7.9 mV and returns to it at 1.72 us. The supply current at
 tt is 11.3 mA in the high range and 9.3 mA in the low range (run 7).
 
 4.5 Model rows
@@ -311,6 +323,34 @@ Row              Limit   Worst  Worst at           Typical  Best   Unit  Status
 iip3_low         >= -5   -3.21  ss, -40 C, 1.71 V  -1.05    1.64   dBm   met
 model_agreement  <= 0.3  0.051  ff, 85 C, 1.71 V   0.017    0.012  dB    met
 ===============  ======  =====  =================  =======  =====  ====  ======
+
+4.6 Control drive
+-----------------
+
+The project bench control_drive runs the S-parameters at codes 0, 8 and 15
+in both ranges twice, once with every control pin (trim0 to trim3 and
+low_gain) on an ideal source and once through 2 kohm from the same level.
+The row control_s11 holds S11 from 0.3 to 2 GHz at code 8 through 2 kohm in
+both ranges, and control_gain_shift the largest change of the 1 GHz gain
+between the two drives over the six cases. Both run at the 12 points of
+the other small-signal rows, from `signoff sim signoff/mirga.toml
+control_drive -j 2 --samples 0`. The typical point (1.8 V, 27 C) was not
+run, so the tt column spans the four tt points of that run.
+
+==================  ======  ======  =================  ================  ======  ====  =======
+Row                 Limit   Worst   Worst at           At tt             Best    Unit  Status
+==================  ======  ======  =================  ================  ======  ====  =======
+control_s11         <= -8   -9.89   ff, -40 C, 1.71 V  -11.37 to -12.00  -12.45  dB    met
+control_gain_shift  <= 0.1  0.215   ss, -40 C, 1.89 V  0.199 to 0.212    0.194   dB    pending
+==================  ======  ======  =================  ================  ======  ====  =======
+
+The largest shift is at code 15 in the low range at every point, where the
+gain falls by 0.19 to 0.215 dB. In a run that drove one group at a time at
+the worst point, trim0 to trim3 gave 0.196 dB of it and low_gain 0.019 dB.
+The switch gates of the trim array have no decoupling of their own, so
+through 2 kohm they follow the signal in part. The worst S11 of a case
+falls by up to 3.6 dB where the match is deepest (high range at code 8 at
+ss) and rises by 0.15 dB at most.
 
 5 Trim procedure
 ================
@@ -625,17 +665,21 @@ requires LVS to fail on it.
 The rows and parts below stand in signoff/pending, with the best figure of
 each row that has one.
 
-===============  =============================================================================
-Item             State
-===============  =============================================================================
-nf_high          5.87 dB at ff, 85 C, 1.71 V (5.14 dB at tt, 85 C), three attempts recorded
-s11_trimmed      -7.70 dB at ff, 85 C, 1.71 V, high range at code 3, three attempts recorded
-settle_power_up  1.35 us at ss, -40 C, 1.71 V (1.09 to 1.20 us at tt, 1.13 us at 1.8 V and 27 C), three attempts recorded
-well-junction    the follower's p-well to deep n-well junction, left out by extraction
-===============  =============================================================================
+==================  =============================================================================
+Item                State
+==================  =============================================================================
+nf_high             5.87 dB at ff, 85 C, 1.71 V (5.14 dB at tt, 85 C), three attempts recorded
+s11_trimmed         -7.70 dB at ff, 85 C, 1.71 V, high range at code 3, three attempts recorded
+settle_power_up     1.72 us at ss, 85 C, 1.89 V (1.41 us at ss, -40 C, 1.71 V, 1.11 us at tt), four attempts recorded
+control_gain_shift  0.215 dB at ss, -40 C, 1.89 V, low range at code 15
+well-junction       the follower's p-well to deep n-well junction, left out by extraction, with its own check
+==================  =============================================================================
 
 The well junction is about 0.1 pF on the follower source, and Magic leaves
 it out of the extracted netlist, so no figure of this datasheet includes it.
+`make well-junction` adds 0.1 pF there at ss, -40 C, 1.71 V and ff, 85 C,
+1.71 V, and the gain moves by 0.002 dB at most, the flatness by 0.015 dB
+and S11 by 0.01 dB.
 Two stretch rows miss and gate nothing, s11_low_stretch at -8.96 dB and
 nf_high_stretch at 5.87 dB.
 
@@ -645,17 +689,30 @@ density and adds a drain shunt on the same trim bits, which holds Rin over
 the codes. It is not built, because the record lists six cases that it must
 answer first.
 
-Three runs stay outside CI as make targets, and their results are recorded
+Five runs stay outside CI as make targets, and their results are recorded
 in *MIRGA crossed corners and large signals*. `make crossing` runs the
 sparam, noise, tran and trim benches at the four crossed corners, where the
 same three rows miss as in CI. `make large-signal` runs the tran bench with
-a -20 dBm tone where the headroom is least, and `make two-tone` runs the
-two-tone sweep of section 8.
+a -20 dBm tone where the headroom is least, `make two-tone` runs the
+two-tone sweep of section 8, and `make package` and `make well-junction`
+run the package and the well junction.
+
+Every row holds with Ls of 0.35 nH as the whole source return, bond wire
+included, and with no pad capacitance at rf_in. The top cell has the
+parameters pad_capacitance and src_bond_inductance for a package, both 0
+by default. `make package` sets 0.3 pF at rf_in and 0.5 nH more in the
+source return, at ss, -40 C, 1.71 V and ff, 85 C, 1.71 V. The high-range
+S11 then rises to -6.69 dB at 2 GHz at ss and code 8 and to -6.88 to
+-7.26 dB at the trimmed codes, so s11_high and s11_trimmed would miss, and
+the bond costs 0.35 to 0.51 dB of high-range gain before trim. The noise
+figure falls by 0.2 dB at most, and the low-range S11 stays between -8.68
+and -9.79 dB. A package of that size needs the input network taken up
+again.
 
 The figures do not include the inductance or resistance of the core's
 wiring, because the extraction is capacitance only. The coils are an
 inductor in series with a resistor, with no capacitance or coupling, and no
-pad, ESD or package model is in the benches. The bias block is a schematic
+ESD model is in the benches. The bias block is a schematic
 with estimated wire loads, and the reference current is a behavioural
 source. Mismatch is sampled at tt only, with 8 samples. The trim rows take
 the gain at 1 GHz as the simulator gives it, with no error from a network

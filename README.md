@@ -72,8 +72,18 @@ tt.
 | model_agreement (model) | at most 0.3 dB | 0.051 dB | ff, 85 C, 1.71 V | 0.012 to 0.051 dB | met |
 | s11_trimmed (project) | at most -8 dB | -7.70 dB | ff, 85 C, 1.71 V | -10.50 to -7.70 dB | pending |
 | resistor_noise (project) | 0.9 to 1.1 | 1.000 | tt | | met |
-| settle_power_up (project) | at most 1 us | 1.35 us | ss, -40 C, 1.71 V | 0.90 to 1.35 us | pending |
+| settle_power_up (project) | at most 1 us | 1.72 us | ss, 85 C, 1.89 V | 0.90 to 1.72 us | pending |
 | settle_range (project) | at most 1 us | 0.88 us | ss, 85 C, 1.89 V | 0.47 to 0.88 us | met |
+| control_s11 (project) | at most -8 dB | -9.89 dB | ff, -40 C, 1.71 V | -12.45 to -9.89 dB | met |
+| control_gain_shift (project) | at most 0.1 dB | 0.215 dB | ss, -40 C, 1.89 V | 0.194 to 0.215 dB | pending |
+
+The two settling rows and the two control rows come from `signoff sim
+signoff/mirga.toml tran -j 2 --samples 0` and `signoff sim
+signoff/mirga.toml control_drive -j 2 --samples 0` over every point, run
+after the settling bench began to time the drain against its operating
+point and the control drive bench was added. They were not yet part of a
+whole run. The control rows drive the control pins through 2 kohm, as a
+host's logic would.
 
 The run ends SIGNOFF OPEN while every miss stands in `signoff/pending`,
 which also lists the junction that extraction leaves out. The datasheet,
@@ -111,8 +121,8 @@ A change that closes nf_high and s11_trimmed in scratch runs (twice the M1
 current and a drain shunt on the trim bits) is described in doc/attempts/
 and reviewed in doc/design_review.rst, section 5. It is not built, because
 the review found six cases that it must answer first. The crossing,
-large-signal and two-tone runs are make targets outside CI, and their
-results are in doc/crossing.md.
+large-signal, two-tone, package and well junction runs are make targets
+outside CI, and their results are in doc/crossing.md.
 
 ## 3 Layout
 
@@ -137,6 +147,8 @@ it needs (numpy, scipy, scikit-rf, gdstk, matplotlib, pytest) with pip.
 | `make crossing` | runs the sparam, noise, tran and trim benches at the four crossed corners |
 | `make large-signal` | runs the tran bench with a -20 dBm tone where the headroom is least |
 | `make two-tone` | runs the low-range two-tone bench over input power, into compression, at tt and at the row ends |
+| `make package` | runs the sparam and noise benches with 0.3 pF of pad at rf_in and 0.5 nH of bond in the source return, and bare, at two crossed points |
+| `make well-junction` | runs the sparam bench with 0.1 pF of well junction on the follower source, and bare, at the same points |
 | `make test` | runs the pytest tests, draws the core, and runs the whole `signoff run` of signoff/core.toml and signoff/mirga.toml, which is what CI runs |
 
 The project needs these tools from the machine: ngspice, Magic, the SKY130
@@ -164,9 +176,9 @@ The table below lists where each part lives.
 | spice/core.spice | mirga_core, the drawn cell |
 | spice/bias.spice | mirga_bias, the cascode mirror and bias levels, with estimated wire loads |
 | spice/coils.spice | Lg and Ls as lumped coils with a Q of 8 |
-| spice/mirga.spice | the top cell, which the decks include |
+| spice/mirga.spice | the top cell, which the decks include, with its package parameters (0 by default) |
 | layout/ | gdstk drawing of the core: lna.py, trim_array.py, buffer.py, their assembly core.py, shared shapes and rows, and the kit's devices through Magic |
-| benches/ | sparam, noise, stability and tran decks, the core's own sparam deck, the large-signal and two-tone decks, and crossing.toml for the runs outside CI |
+| benches/ | sparam, noise, stability, control drive and tran decks, the core's own sparam deck, the large-signal, two-tone and well junction decks, and crossing.toml for the runs outside CI |
 | mirga/ | the model (model.py, fitted from the core's port-level runs in blocks.py), S-parameter reduction, noise budget, two-tone intercept, Touchstone I/O, the production trim with the model's nominal gain per code (nominal_gains.csv, written by `make nominal-gains`), and the datasheet's plots |
 | tests/ | pytest tests of the measurement code, their cases, and the planted faults |
 | signoff/ | mirga.toml (every row, kind models), core.toml (the drawn core, kind analog), the locked limits and the pending list |

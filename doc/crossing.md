@@ -25,14 +25,19 @@ is one that also misses in CI and stands in signoff/pending.
 | s11_low | -8.96 dB | -9.58 dB | -9.95 dB | -9.64 dB |
 | nf_high | 4.01 dB | 5.87 dB (pending) | 5.12 dB (pending) | 4.50 dB |
 | function (tran) | 0.32 dB | 2.76 dB | 1.75 dB | 0.86 dB |
-| settle_power_up | 1.35 us (pending) | 0.93 us | 0.94 us | 1.30 us (pending) |
-| settle_range | 0.78 us | 0.54 us | 0.50 us | 0.83 us |
+| settle_power_up | 1.41 us (pending) | 0.93 us | 0.94 us | 1.29 us (pending) |
+| settle_range | 0.78 us | 0.54 us | 0.50 us | 0.84 us |
 | Codes picked, high and low | 10 and 12 | 3 and 4 | 4 and 3 | 7 and 11 |
 | gain_high_trimmed | 11.30 dB | 11.08 dB | 11.83 dB | 12.13 dB |
 | step_trimmed | 9.04 dB | 9.10 dB | 8.90 dB | 9.07 dB |
 | trim_cover_high | 1.30 dB | 1.15 dB | 1.60 dB | 2.16 dB |
 | trim_cover_low | 0.67 dB | 1.27 dB | 1.17 dB | 1.10 dB |
 | s11_trimmed | -9.35 dB | -7.70 dB (pending) | -8.95 dB | -9.98 dB |
+
+The two settling rows were run again at the four points after the tran
+bench began to time the drain against its operating point in each range
+(`signoff sim` of the tran bench at each point, as `make crossing` runs
+it). The other tran figures stayed the same to the last digit shown.
 
 The trim rows above came from the first trim bench, which picked each
 code from a sweep of all 16 codes. The trim bench was run again at the four
@@ -46,7 +51,7 @@ crossings spread the gain before trim less than the CI corners do (10.30
 to 11.82 dB against 9.25 to 11.91 dB in the high range), because the
 resistor sheet sets most of the gain. S11 at the picked codes misses only
 at ff, 85 C, 1.71 V, which the pending row s11_trimmed holds, and the
-power-up settling misses at ff with high R and C (1.30 us) as at ss, which
+power-up settling misses at ff with high R and C (1.29 us) as at ss, which
 the pending row settle_power_up holds. The nf_high miss at ss with low R
 and C (5.12 dB) comes from the low gain there before trim.
 
@@ -150,3 +155,83 @@ schematic.
 An earlier run of the same bench at -25 dBm a tone, on the schematic with
 estimated loads and before the range bias went from four times the density
 to twice, gave -2.17 dBm at ss, -40 C, 1.71 V and -0.44 dBm at tt.
+
+## 4 Package run
+
+Every row of the specification is judged with Ls (0.35 nH) as the whole
+source return and no pad at rf_in. The top cell has two parameters for a
+package, both 0 by default: pad_capacitance, a capacitor from rf_in to
+vss, and src_bond_inductance, a lossless coil between Ls and vss. The
+package run sets 0.3 pF of pad and 0.5 nH of bond, and runs the sparam and
+noise benches bare and with the package at the two crossed CI points. It
+uses code 8 and the codes that the trim bench picked for the corner at
+27 C and 1.8 V (ss: 10 high and 12 low, ff: 3 high and 4 low). The
+high-range figures at the picked code come from the run at the high code,
+and the low-range figures from the run at the low code.
+
+The figures below come from `make package`, run once on the extracted core
+with the bias schematic, without mismatch samples. Gain is taken from the
+pin rf_in, so the pad does not enter it.
+
+| Figure | Point | Code 8, bare | Code 8, package | Picked code, bare | Picked code, package |
+|---|---|---|---|---|---|
+| High-range gain at 1 GHz | ss, -40 C, 1.71 V | 11.91 dB | 11.41 dB | 11.29 dB (code 10) | 10.78 dB |
+| High-range gain at 1 GHz | ff, 85 C, 1.71 V | 9.25 dB | 8.85 dB | 11.08 dB (code 3) | 10.72 dB |
+| Low-range gain at 1 GHz | ss, -40 C, 1.71 V | 3.34 dB | 3.35 dB | 2.25 dB (code 12) | 2.28 dB |
+| Low-range gain at 1 GHz | ff, 85 C, 1.71 V | 0.65 dB | 0.73 dB | 1.98 dB (code 4) | 2.03 dB |
+| Flatness, high range | ss, -40 C, 1.71 V | 0.98 dB | 1.18 dB | 0.84 dB (code 10) | 1.14 dB |
+| Flatness, high range | ff, 85 C, 1.71 V | 1.22 dB | 0.52 dB | 2.00 dB (code 3) | 0.57 dB |
+| S11, high range | ss, -40 C, 1.71 V | -11.82 dB | -6.69 dB | -14.58 dB (code 10) | -7.26 dB |
+| S11, high range | ff, 85 C, 1.71 V | -12.84 dB | -9.43 dB | -7.71 dB (code 3) | -6.88 dB |
+| S11, low range | ss, -40 C, 1.71 V | -8.96 dB | -8.94 dB | -9.35 dB (code 12) | -9.79 dB |
+| S11, low range | ff, 85 C, 1.71 V | -9.58 dB | -9.74 dB | -8.90 dB (code 4) | -9.03 dB |
+| NF, high range | ss, -40 C, 1.71 V | 4.01 dB | 3.88 dB | 4.30 dB (code 10) | 4.10 dB |
+| NF, high range | ff, 85 C, 1.71 V | 5.87 dB | 5.73 dB | 4.79 dB (code 3) | 4.79 dB |
+
+The package breaks the input match of the high range. S11 rises at the top
+of the band and reaches -6.69 dB at 2 GHz at ss and code 8, against -11.82 dB
+bare, and -7.26 dB and -6.88 dB at the picked codes, so s11_high and
+s11_trimmed would both miss. The two parts add. At ss, -40 C, 1.71 V and
+code 8 the pad alone gives -9.58 dB and the bond alone -8.25 dB in the
+high range, and the pad alone brings the low range to -8.10 dB (one extra
+run of the sparam bench with each part). The bond costs 0.35 to 0.51 dB of
+high-range gain at 1 GHz, which the trim takes back only if it measures
+the packaged part, as the production trim does. It also moves the
+flatness, which improves at ff (2.00 dB bare at code 3, 0.57 dB with the
+package) and worsens at ss (0.84 to 1.14 dB at code 10). The noise figure
+falls by 0.2 dB at most, and the low-range S11 stays between -8.68 and
+-9.79 dB with both parts.
+
+A package with a bond of this size would need Ls reduced by about the
+bond inductance and the pad taken into the input match, which was not
+tried. The run gives no row of the specification.
+
+## 5 Well junction
+
+Magic does not extract the junction between the follower's p-well, which
+is tied to the follower source, and its deep n-well, which is tied to vdd.
+The well junction bench (benches/well_junction.sp) is the sparam bench
+with a fixed capacitance from the extracted follower source to vdd. Its
+default of 0.1 pF is close to the kit's pw2dn junction of the drawn well
+at zero bias (a 22.0 x 8.2 um hole, 91 fF at tt and 106 fF at ss) and above
+its value at the 1 V or so of reverse bias in operation (67 fF at tt).
+
+The figures below come from `make well-junction`, run once on the extracted
+core with the bias schematic, at the points where flatness and gain are
+worst, at code 8 and at the picked high-range code. Each pair is the run
+with 0 pF and with 0.1 pF.
+
+| Figure | ss, -40 C, 1.71 V, code 8 | ss, code 10 | ff, 85 C, 1.71 V, code 8 | ff, code 3 |
+|---|---|---|---|---|
+| High-range gain at 1 GHz | 11.91 / 11.91 dB | 11.29 / 11.29 dB | 9.25 / 9.25 dB | 11.08 / 11.07 dB |
+| Flatness, high range | 0.98 / 0.97 dB | 0.84 / 0.83 dB | 1.22 / 1.21 dB | 2.00 / 1.99 dB |
+| S11, high range | -11.82 / -11.82 dB | -14.58 / -14.58 dB | -12.84 / -12.84 dB | -7.71 / -7.71 dB |
+| S11, low range | -8.96 / -8.97 dB | -9.23 / -9.24 dB | -9.58 / -9.59 dB | -8.58 / -8.58 dB |
+
+The junction moves the gain by 0.002 dB at most, the flatness by 0.015 dB
+(it improves slightly), and S11 by 0.01 dB, because 0.1 pF is about 800 ohm
+at 2 GHz on a node that the follower drives at about 17 ohm. Leaving it out
+of the extraction does not change any row. Note that the flatness of the
+high range at ff and code 3, the code picked there, is 2.00 dB, above the
+1.5 dB that flatness_high holds at code 8.
+
