@@ -141,7 +141,30 @@ where code 7 lay 0.12 dB from it.
 Fix: a pick that is the only code measured so far has its neighbour on the
 target's side measured, so every range takes 2 or 3 measurements.
 
-## 13. The matched trim could not reach 12 dB at a fast part's code 0
+## 13. Settling was timed against a value still moving
+
+The tran bench took the drain's final value from the run itself, at
+1.39 us after power-up and at 2.99 us after the range change. At ss,
+-40 C and 1.71 V the drain read 1.12525 V at 1.39 us, while the operating
+point of the high range is 1.11857 V, so the 5 mV band sat 6.7 mV away
+from the final value and the row read 1.35 us. The drain was still falling
+when the value was taken, and the tone window from 1.4 us hid the rest of
+its approach. The last whole run read at most 1.35 us at every point,
+although at ss and 85 C the drain falls through its band, undershoots by
+up to 7.9 mV and returns to it only after 1.7 us.
+
+Fix: the bench solves the operating point of each range before the
+transient. The fixture's sources carry their settled levels as dc values,
+which an op takes and a uic transient ignores. Both settling times are
+then taken in runs without the tone, power-up in a run that keeps the high
+range to 3.1 us and the range change in the usual run, and a drain still
+outside its band at the end of a run prints no time, so the row fails as
+not measured. settle_power_up now reads 1.41 us at ss, -40 C, 1.71 V and
+1.72 us at worst (ss, 85 C, 1.89 V), and settle_range 0.78 us and 0.88 us
+at the same points. Gain, power and function are unchanged to the last
+digit.
+
+## 14. The matched trim could not reach 12 dB at a fast part's code 0
 
 With the drain-shunt trim and RL of 75 ohm, code 0 of the high range read
 11.49 dB at ff with low R, 27 C and 1.8 V, 0.96 dB short of the 12.45 dB
@@ -154,7 +177,7 @@ so RL rose to 117 ohm at about the same drop. Code 0 then reads 12.88 dB
 there, with shunt units shortened to 2.4 um to keep code 15 of a slow part
 at 11.32 dB.
 
-## 14. The bleed starved M1a in the low range
+## 15. The bleed starved M1a in the low range
 
 The first bleed was biased for the high range and stayed on in the low
 range, where M1a alone carries 2.8 mA. The low range's gain fell 1.2 to
@@ -164,7 +187,7 @@ Fix: an NMOS on the filtered range line lifts the bleed's gate to 0.8 to
 0.9 V below vdd in the low range, where the bleed passes at most about
 0.1 mA.
 
-## 15. The larger RL raised the low range's gain
+## 16. The larger RL raised the low range's gain
 
 With RL at 117 ohm the low range's gain rose with gm RL, and the range step
 at tt fell to 7.3 dB. A shorter Rlow or a wider Rlow switch moved it by
@@ -174,7 +197,7 @@ Fix: a range shunt, a short res_high_po strip and a 120 um switch from the
 AC-coupled drain to the held shunt node, on in the low range only. The
 step reads 8.89 to 9.08 dB after trim over the corners.
 
-## 16. The doubled M1 traded the input match against flatness
+## 17. The doubled M1 traded the input match against flatness
 
 At 1120 um the gate node held about 2 pF (Cgs and about 0.6 pF of MIM
 plates), and Re(Zin) fell to about 23 ohm at 2 GHz. Lg of 1.4 to 1.8 nH
