@@ -16,10 +16,12 @@
 set num_threads=1
 save rf_in rf_out xdut.xcore.drain xdut.vgate vdd Vsupply#branch
 
-* settled drain in each range
+* settled drain and supply current in each range
 op
 let drain_op = v(xdut.xcore.drain)
 set final_high = $&drain_op
+let power = -i(Vsupply) * v(vdd) * 1000
+set power_text = $&power
 let supply = v(vdd)
 alter Vlow dc = $&supply
 op
@@ -27,19 +29,29 @@ let drain_op = v(xdut.xcore.drain)
 set final_low = $&drain_op
 alter Vlow dc = 0
 
-tran 20p 3.1u 0 20p uic
+* Gain is taken in runs that start from the settled state of each range,
+* so that only the 100 ns tone needs the 20 ps step. The power-up and the
+* range change are timed below, in runs without the tone.
+alterparam settled = 1
+alterparam range_change = 10u
+alterparam window_high = 20n
+alterparam window_low = 10u
+reset
+tran 20p 120n 0 20p
+meas tran in_high  RMS v(rf_in)  from=60n to=118n
+meas tran out_high RMS v(rf_out) from=60n to=118n
+let gain_high = 20 * log10(out_high / in_high)
+set gain_high_text = $&gain_high
 
-* power, high range
-meas tran supply_current AVG i(Vsupply) from=1.3u to=1.4u
-let power_mw = -supply_current * v(vdd)[length(v(vdd)) - 1] * 1000
+alterparam low_settled = 1
+reset
+tran 20p 120n 0 20p
+meas tran in_low   RMS v(rf_in)  from=60n to=118n
+meas tran out_low  RMS v(rf_out) from=60n to=118n
 
-* gain in each window
-meas tran in_high  RMS v(rf_in)  from=1.42u to=1.48u
-meas tran out_high RMS v(rf_out) from=1.42u to=1.48u
-meas tran in_low   RMS v(rf_in)  from=3.02u to=3.08u
-meas tran out_low  RMS v(rf_out) from=3.02u to=3.08u
-let gain_high_db = 20 * log10(out_high / in_high)
+let gain_high_db = $gain_high_text
 let gain_low_db  = 20 * log10(out_low / in_low)
+let power_mw     = $power_text
 let function_db  = max(abs(gain_high_db - 12), abs(gain_low_db - 3))
 
 print gain_high_db gain_low_db function_db power_mw
@@ -49,7 +61,10 @@ print gain_high_db gain_low_db function_db power_mw
 * tone a 1 ns step holds (within 1 ns of a 20 ps run). The power-up run
 * keeps the high range to its end, so that a slow approach is timed whole.
 alterparam tone_peak = 0
-alterparam range_change = 10u
+alterparam settled = 0
+alterparam low_settled = 0
+alterparam window_high = 1.4u
+alterparam window_low = 3.0u
 reset
 tran 1n 3.1u 0 1n uic
 
