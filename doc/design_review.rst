@@ -507,3 +507,84 @@ open on the schematic, so the arrays are not drawn.
      - minor
      - None yet.
      - Open at code 0 outside ff, which only fast parts pick.
+
+8 Review of the changed second design
+=====================================
+
+The bleed, the range shunt and the re-spaced trim changed the plan of the
+second design. A reviewer who had only the specification and the changed
+plan worked cases through it by hand and with single-device and
+drain-branch decks of its own, with no run of the whole circuit. The table
+gives each case with its answer on the built schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - As the changed plan stated it, the array and shunt node sat at about
+       1.2 V, where NMOS switches with their gates at the supply read
+       0.72 Mohm at tt and 1.26 Gohm at ss, -40 C, 1.71 V, so neither the
+       trim nor the range switch would work.
+     - fatal as stated
+     - None needed in the circuit. The plan's figure was wrong. vcm sits
+       at 0.45 to 0.56 V over the corners, which leaves the switches more
+       than 1.2 V of gate drive.
+     - Operating points of the second design at tt, ss (85 C, 1.71 V) and
+       ff (-40 C, 1.89 V), and the trim steps of `make second`.
+   * - G2
+     - A resistive pull-up on the bleed's gate would stay connected in the
+       high range and rob the bleed of 11 to 54 % of its current.
+     - serious
+     - Built as an NMOS pull-up gated by the filtered range line, off in
+       the high range.
+     - The bleed current of the operating points (3.6 mA at tt) and the
+       low range's bleed current (3 to 112 uA).
+   * - G3
+     - The bleed's gate filter sets the range settling. To 1 % of the
+       bleed current it takes 0.42, 0.66, 0.86 and 1.53 us with 1.8, 3.6,
+       5.0 and 10 pF.
+     - serious
+     - 3.6 pF (two MIM units) with 20 kohm.
+     - settle_range of the tran bench in `make second`: 0.38 to 0.99 us,
+       0.99 us at ss, 85 C, 1.89 V, over the 0.9 us aimed at. Open.
+   * - G4
+     - S11 at ss, code 8 is within 0.1 dB of -8 dB. The plan's corner
+       figures held the bleed's gate at a fixed voltage, which at ff gives
+       5.78 mA and half the output resistance of the planned mirror.
+     - serious
+     - The built schematic has the mirror, and its figures come from it.
+       Trade the gain that ff gains back against a lower feedback base
+       until S11 at ss, code 8 reaches -9 dB.
+     - s11_high of `make second`: -8.07 dB at ss, 85 C, 1.71 V. Open, as
+       F3.
+   * - G5
+     - The 3 um diode finger against the bleed's 5 um fingers and their
+       different Vsd give a ratio of 80 to 96, not 100. A mismatch run of
+       the branch gave a drain sigma of 43 mV, which leaves about 0.03 V
+       of bleed margin at 3 sigma at ss with low R, -40 C.
+     - minor
+     - The reference was raised to 57 uA to restore the bleed current. A
+       5 um diode finger at 1:60 is not built yet.
+     - Open. A mismatch run of the second design is not made.
+   * - G6
+     - The trim strips are res_high_po at 1 um, not a characterised width,
+       and the kit's model reads about 300 ohm of head resistance a strip,
+       so the base is 539 ohm and a shunt unit 1.33 kohm, not the plan's
+       450 ohm and 1 kohm.
+     - minor
+     - The sizes are tuned on the kit's model, not on the plan's figures.
+       The drawn first core already draws 1 um strips by hand.
+     - The trim rows of `make second`.
+
+The reviewer found these parts sound: about 28.8 mW at tt; the bleed's
+noise at 6 to 7.5 % of M1's drain noise, 0.1 to 0.2 dB of NF; 0.106 pF
+more on the drain, about 0.03 dB at 2 GHz; the lowest drain at 0.87 V
+(0.74 V at 3 sigma); 0.45 V across the bleed at ff, -40 C, 1.89 V against
+a saturation voltage of 0.24 V; and 1.2 to 14 uA left in the bleed in the
+low range.
