@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 import shapes
 from rows import fingers, gate_pads, mim_grid, mim_unit
-from shapes import boxes, grown, place, rectangle, via, wire
+from shapes import (array_ohms, boxes, fill_cuts, grown, parallel_ohms, place, rectangle, strap_ohms,
+                    via, wire)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -89,6 +90,8 @@ LINE_Y        = 3.5
 LINE_PITCH    = 3.0
 LINE_TAP_Y    = 27.4                    # first bit tap on the resistors' north heads
 LINE_RAIL_TOP = 22.0                    # ring contacts stop short of the bit taps
+LINE_RING     = (2.54, 26.29)           # between the centre lines of the generated ring
+LINE_TIE_SPANS = ((0.1, 0.85), (1.69, 2.44))
 
 # ------------------------------------------------------------------------------
 # MIM field
@@ -123,6 +126,8 @@ for column in range(4, 8):
 VSS_BAND_TOP = 7.2
 VSS_NORTH_Y  = 50.0
 VSS_EAST_X   = 73.4
+FIELD_EAST   = 4 * MIM_PITCH - 0.1       # met4 east of the row, up to the east units
+TRUNK_TOP    = FIELD_Y + 2 * MIM_PITCH - 0.1
 SHUNT_PLATE  = (0.0, 54.0, 73.0, FIELD_Y + 2 * MIM_PITCH + 1.0)
 ISLAND       = 0.8         # met3 pad of a via up to met4
 ISLAND_GAP   = 0.4         # wide met3 keeps 0.4 um
@@ -258,9 +263,8 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
 
     # Ring up to the vss sheet along its strip side, clear of the source riser, and
     # along both sides. The inner side takes contacts only, east of the gate exit.
-    ring_tie(local, 0.15, PITCH - 0.15, ring_top, ((0.3, 1.2), (1.86, 2.76)))
-    for x in (0.0, PITCH):
-        ring_rail(local, x, 0.3, ring_top - 0.3)
+    for tie in switch_ties(ring_top):
+        draw_tie(local, tie)
     shapes.cut_fill(local, "li", "met1", exit_x1 + 0.165, -0.115, PITCH, 0.115)
 
     for polygon in local.polygons:
@@ -270,19 +274,43 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
         cell.add(polygon.translate(x_left, ring_y))
 
 
-def ring_tie(cell, x0, x1, y, via_spans):
+def ring_tie(x0, x1, y, via_spans):
     """A row of contacts along a ring side from x0 to x1, and vias up to met3 in via_spans."""
-    shapes.cut_fill(cell, "li", "met1", x0, y - 0.115, x1, y + 0.115)
-    for span_x0, span_x1 in via_spans:
-        shapes.cut_fill(cell, "met1", "met2", span_x0, y - 0.13, span_x1, y + 0.13)
-        shapes.cut_fill(cell, "met2", "met3", span_x0, y - 0.2, span_x1, y + 0.2)
+    return {
+        ("li", "met1"):   [(x0, y - 0.115, x1, y + 0.115)],
+        ("met1", "met2"): [(span_x0, y - 0.13, span_x1, y + 0.13) for span_x0, span_x1 in via_spans],
+        ("met2", "met3"): [(span_x0, y - 0.2, span_x1, y + 0.2) for span_x0, span_x1 in via_spans],
+    }
 
 
-def ring_rail(cell, x, y0, y1):
+def ring_rail(x, y0, y1):
     """Contacts and vias up to met3 along an upright ring side centred on x."""
-    shapes.cut_fill(cell, "li", "met1", x - 0.115, y0, x + 0.115, y1)
-    shapes.cut_fill(cell, "met1", "met2", x - 0.13, y0, x + 0.13, y1)
-    shapes.cut_fill(cell, "met2", "met3", x - 0.2, y0, x + 0.2, y1)
+    return {
+        ("li", "met1"):   [(x - 0.115, y0, x + 0.115, y1)],
+        ("met1", "met2"): [(x - 0.13, y0, x + 0.13, y1)],
+        ("met2", "met3"): [(x - 0.2, y0, x + 0.2, y1)],
+    }
+
+
+def draw_tie(cell, tie, dx=0.0, dy=0.0):
+    """Fill each box of a tie {(lower, upper): [box]}, moved by (dx, dy), with cuts."""
+    for (lower, upper), tie_boxes in tie.items():
+        for x0, y0, x1, y1 in tie_boxes:
+            shapes.cut_fill(cell, lower, upper, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
+def switch_ties(height):
+    """The ties of a switch ring height um high, in its unit's frame with the
+    inner side on y = 0: the strip side, then the west and east sides."""
+    strip_side = ring_tie(0.15, PITCH - 0.15, height, ((0.3, 1.2), (1.86, 2.76)))
+    return [strip_side] + [ring_rail(x, 0.3, height - 0.3) for x in (0.0, PITCH)]
+
+
+def line_ties():
+    """The ties of a line resistor's ring, from its south-west corner: the
+    two spans of the south side, then the west and east sides."""
+    spans = [ring_tie(x0, x1, 0.0, ((x0, x1),)) for x0, x1 in LINE_TIE_SPANS]
+    return spans + [ring_rail(x, 0.3, LINE_RAIL_TOP) for x in (0.0, LINE_RING[0])]
 
 
 def plate_via(cell, x, y, holes):
@@ -355,7 +383,6 @@ def hold_columns(cell, holes):
 def line_resistors(cell, line):
     """trimN up through its line resistor to bitN's riser, and the rings to the vss sheet."""
     south_head = min(boxes(line, "met1"), key=lambda box: box[1])
-    ring_width = max(box[2] for box in boxes(line, "li")) - 0.085
     pins = {}
     for bit in range(4):
         x_left = LINE_X + bit * LINE_PITCH
@@ -372,15 +399,111 @@ def line_resistors(cell, line):
         wire(cell, "met2", [(x_center, tap_y), (RISER_X[bit], tap_y)], 0.26)
         via(cell, "met1", "met2", RISER_X[bit], tap_y)
 
-        for x0, x1 in ((0.1, 0.85), (1.69, 2.44)):
-            ring_tie(cell, x_left + x0, x_left + x1, LINE_Y, ((x_left + x0, x_left + x1),))
-        for x in (0.0, ring_width):
-            ring_rail(cell, x_left + x, LINE_Y + 0.3, LINE_Y + LINE_RAIL_TOP)
+        for tie in line_ties():
+            draw_tie(cell, tie, x_left, LINE_Y)
 
     # One implant over the four, which would otherwise leave narrow gaps
     (x0, y0), (x1, y1) = line.bounding_box()
     rectangle(cell, "psdm", LINE_X + x0, LINE_Y + y0, LINE_X + 3 * LINE_PITCH + x1, LINE_Y + y1)
     return pins
+
+
+# ------------------------------------------------------------------------------
+# Ground paths
+# ------------------------------------------------------------------------------
+# Resistance from each vss ring and bottom plate to the vss pin, worked out
+# from the constants that draw them, as the LNA's estimate is. A ring's sides
+# are taken in parallel, each through its own ties, and a side that two
+# neighbouring rings share counts for both. The sheet is taken as straps from
+# the ring's far end, met3 and met4 counting as parallel sheets where vias
+# join them along the strap:
+#   the band along the south edge, met3 and met4, west or east to the pin,
+#   the trunk east of the row, met3 and met4, down into the band,
+#   north of the row, only the met3 below the holes round the shunt vias.
+# A bottom plate is half a plate and then a plate for each unit step to the
+# trunk, down columns 2 and 3 over the row or west along rows 0 and 1.
+
+NORTH_WIDTH = SHUNT_VIA_Y - ISLAND / 2 - ISLAND_GAP - VSS_NORTH_Y
+STRAP_NAMES = ("band", "trunk", "north", "field")
+
+
+def tie_ohms(tie):
+    """A tie's cut arrays in series, each counting its cuts in parallel."""
+    return sum(array_ohms(lower, upper, sum(fill_cuts(lower, upper, *box) for box in tie_boxes))
+               for (lower, upper), tie_boxes in tie.items())
+
+
+def ring_ohms(ties):
+    return parallel_ohms(*(tie_ohms(tie) for tie in ties))
+
+
+def pair_names():
+    """Schematic names of the bit columns from west to east, with their x."""
+    counted = {}
+    names = []
+    for index, kind in enumerate(ROW):
+        if not isinstance(kind, int):
+            continue
+        counted[kind] = counted.get(kind, 0) + 1
+        suffix = "" if ORDER.count(kind) == 1 else "abcdefgh"[counted[kind] - 1]
+        names.append((f"pair{kind}{suffix}", index * PITCH))
+    return names
+
+
+def ground_paths(widths=None):
+    """[(name, ohms)] of the worst path from each vss ring and bottom plate to
+    the vss pin. widths sets the width in um of named straps (STRAP_NAMES) in
+    place of the drawn ones, to see what a narrower strap costs."""
+    widths = dict(widths or {})
+    for name, width in widths.items():
+        if name not in STRAP_NAMES:
+            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
+        if not width > 0:
+            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    band = widths.get("band", VSS_BAND_TOP)
+    trunk = widths.get("trunk", FIELD_EAST - VSS_EAST_X)
+    north = widths.get("north", NORTH_WIDTH)
+    field = widths.get("field", MIM_PLATE)
+
+    def along_band(x):
+        return strap_ohms(abs(x - VSS_LABEL_X), met3=band, met4=band)
+
+    def down_trunk(y, x=VSS_EAST_X):
+        return strap_ohms(y - VSS_BAND_TOP, met3=trunk, met4=trunk) + along_band(x)
+
+    paths = []
+
+    # Switch rings: the feedback rings into the band, the shunt rings east
+    # under the field and down the trunk
+    feedback = ring_ohms(switch_ties(FEEDBACK_RING))
+    shunt = ring_ohms(switch_ties(SHUNT_RING))
+    for name, x_left in pair_names():
+        paths.append((f"{name} feedback ring", feedback + along_band(x_left)))
+    for name, x_left in pair_names():
+        east = strap_ohms(VSS_EAST_X - x_left, met3=north)
+        paths.append((f"{name} shunt ring", shunt + east + down_trunk(VSS_NORTH_Y + north / 2)))
+
+    # Line resistor rings, in the trunk, from the top of their rails
+    line = ring_ohms(line_ties())
+    for bit in range(4):
+        east_side = LINE_X + bit * LINE_PITCH + LINE_RING[0]
+        paths.append((f"Rline{bit} ring", line + down_trunk(LINE_Y + LINE_RAIL_TOP, east_side)))
+
+    # Bottom plates, the bypass units numbered by rows from the south
+    square = strap_ohms(MIM_PITCH, met3=field)
+    across = strap_ohms(FIELD_EAST - VSS_EAST_X, met3=field, met4=field)
+    bypass, lines = [], []
+    for (column, row), (top, _) in sorted(GRID.items(), key=lambda item: (item[0][1], item[0][0])):
+        if column < 4:
+            ohms = (row - 2 + max(2 - column, 0) + 0.5) * square + down_trunk(TRUNK_TOP)
+        else:
+            entry = FIELD_Y + min(row, 1) * MIM_PITCH + MIM_PLATE / 2
+            ohms = (column - 4 + max(row - 1, 0) + 0.5) * square + across + down_trunk(entry)
+        if top == "shunt":
+            bypass.append((f"Cshunt{len(bypass) + 1} plate", ohms))
+        else:
+            lines.append((f"Cline{column - 4}{'abc'[row]} plate", ohms))
+    return paths + bypass + sorted(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -392,9 +515,13 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
     generated = devices.generate([FEEDBACK_SWITCH, SHUNT_SWITCH, LINE, MIM], folder)
     feedback = generated[FEEDBACK_SWITCH.name]
     shunt = generated[SHUNT_SWITCH.name]
-    for switch, height in ((feedback, FEEDBACK_RING), (shunt, SHUNT_RING)):
-        if abs(max(box[3] for box in boxes(switch, "li")) - 0.085 - height) > 1e-3:
-            raise devices.LayoutError(f"the ring of {switch.name} is no longer {height} um high")
+    rings = ((feedback, (PITCH, FEEDBACK_RING)), (shunt, (PITCH, SHUNT_RING)),
+             (generated[LINE.name], LINE_RING))
+    for device_cell, (width, height) in rings:
+        found = tuple(max(box[index] for box in boxes(device_cell, "li")) - 0.085 for index in (2, 3))
+        if abs(found[0] - width) > 1e-3 or abs(found[1] - height) > 1e-3:
+            raise devices.LayoutError(f"the ring of {device_cell.name} is {found[0]:.3f} x {found[1]:.3f} um, "
+                                      f"not the {width} x {height} um that the ties and ground_paths take")
     cell = gdstk.Cell("trim_array")
     holes = []
 
@@ -444,11 +571,10 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
         cell.add(polygon)
 
     # vss met4 along the south edge and east of the row
-    field_east = 4 * MIM_PITCH - 0.1
-    rectangle(cell, "met4", 0, 0, field_east, VSS_BAND_TOP)
-    rectangle(cell, "met4", VSS_EAST_X, 0, field_east, FIELD_Y + 2 * MIM_PITCH - 0.1)
-    shapes.cut_fill(cell, "met3", "met4", 0.5, 5.5, field_east - 0.5, 6.5)
-    for x in range(80, int(field_east), 10):
+    rectangle(cell, "met4", 0, 0, FIELD_EAST, VSS_BAND_TOP)
+    rectangle(cell, "met4", VSS_EAST_X, 0, FIELD_EAST, TRUNK_TOP)
+    shapes.cut_fill(cell, "met3", "met4", 0.5, 5.5, FIELD_EAST - 0.5, 6.5)
+    for x in range(80, int(FIELD_EAST), 10):
         shapes.cut_fill(cell, "met3", "met4", x, 8.0, x + 1.0, FIELD_Y + 2 * MIM_PITCH - 1.0)
 
     # Shunt plate
@@ -473,3 +599,6 @@ if __name__ == "__main__":
     cell, pins = trim_array()
     shapes.write_gds(cell, ROOT / "build" / "layout" / "trim_array.gds")
     shapes.describe(cell, pins)
+    print("ground paths to the vss pin")
+    for name, ohms in ground_paths():
+        print(f"  {name:22s} {ohms:6.3f} ohm")
