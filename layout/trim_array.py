@@ -132,8 +132,8 @@ SHUNT_PLATE  = (0.0, 54.0, 73.0, FIELD_Y + 2 * MIM_PITCH + 1.0)
 ISLAND       = 0.8         # met3 pad of a via up to met4
 ISLAND_GAP   = 0.4         # wide met3 keeps 0.4 um
 
-# The vss label sits where the longest path, from the west feedback rings
-# along the south edge, is shortest.
+# The vss label sits on the band near the row's east end, between the west
+# feedback rings and the trunk that the shunt rings come down.
 VSS_LABEL_X  = 64.0
 
 # Poly bar across the switch fingers, from the generated cell's origin
@@ -213,6 +213,23 @@ def dummy(cell, x_center, bottom, top):
 # ------------------------------------------------------------------------------
 # Switches
 # ------------------------------------------------------------------------------
+# Each ring is tied up to the vss sheet along its strip side, in three rows
+# of contacts and two spans of vias clear of the source riser, and along both
+# upright sides, in two columns of contacts and a column of vias that runs on
+# past both ends. The inner side takes contacts only, east of the gate exit.
+# The upright sides narrow to one contact beside the source vias, whose pads
+# leave no room for two.
+
+TIE_VIA_SPANS    = ((0.35, 1.15), (1.91, 2.71))
+TIE_VIA2_SPANS   = ((0.3, 1.2), (1.86, 2.76))
+TIE_DEPTH        = (-0.25, 0.71)   # strip side contacts and vias, from the ring's centre line
+TIE_VIA2_DEPTH   = (-0.27, 0.47)   # via2 stay inside the band over the feedback rings
+RAIL_HALF        = 0.3             # upright side contacts, either side of the centre line
+RAIL_END         = 0.3             # the contacts stop short of the corners
+RAIL_VIAS        = (-0.15, 0.4)    # the vias run on past the inner and strip sides
+SOURCE_VIA_DEPTH = 0.945           # from the strip side's centre line to the source vias
+SOURCE_CLEAR     = 0.27            # two columns of contacts keep this far from a source via
+
 
 def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y):
     """A switch in its ring, drawn from its inner side at ring_y (north for the
@@ -261,10 +278,17 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
     wire(local, "met2", [(sources[0], source_via_y), (sources[-1], source_via_y)], 0.26)
     wire(local, "met2", [(PITCH / 2, source_via_y), (PITCH / 2, inward(strip_via_y))], 0.3)
 
-    # Ring up to the vss sheet along its strip side, clear of the source riser, and
-    # along both sides. The inner side takes contacts only, east of the gate exit.
+    # Ring up to the vss sheet. The met1 of the strip side is drawn whole, and
+    # joined to the upright sides, so that no notch is left between the pads.
+    if abs(ring_top - source_via_y - SOURCE_VIA_DEPTH) > 1e-3:
+        raise devices.LayoutError(f"the source vias of {switch.name} are {ring_top - source_via_y:.3f} um "
+                                  f"from the strip side, not the {SOURCE_VIA_DEPTH} um that the ties take")
     for tie in switch_ties(ring_top):
         draw_tie(local, tie)
+    low, high = TIE_DEPTH
+    rectangle(local, "met1", -RAIL_HALF, ring_top + low, PITCH + RAIL_HALF, ring_top + high)
+    for x in (0.0, PITCH):
+        rectangle(local, "met1", x - RAIL_HALF, source_via_y + SOURCE_CLEAR, x + RAIL_HALF, ring_top + high)
     shapes.cut_fill(local, "li", "met1", exit_x1 + 0.165, -0.115, PITCH, 0.115)
 
     for polygon in local.polygons:
@@ -302,8 +326,22 @@ def draw_tie(cell, tie, dx=0.0, dy=0.0):
 def switch_ties(height):
     """The ties of a switch ring height um high, in its unit's frame with the
     inner side on y = 0: the strip side, then the west and east sides."""
-    strip_side = ring_tie(0.15, PITCH - 0.15, height, ((0.3, 1.2), (1.86, 2.76)))
-    return [strip_side] + [ring_rail(x, 0.3, height - 0.3) for x in (0.0, PITCH)]
+    low, high = TIE_DEPTH
+    strip_side = {
+        ("li", "met1"):   [(0.15, height + low, PITCH - 0.15, height + high)],
+        ("met1", "met2"): [(x0, height + low, x1, height + high) for x0, x1 in TIE_VIA_SPANS],
+        ("met2", "met3"): [(x0, height + TIE_VIA2_DEPTH[0], x1, height + TIE_VIA2_DEPTH[1])
+                           for x0, x1 in TIE_VIA2_SPANS],
+    }
+    source = height - SOURCE_VIA_DEPTH
+    rails = [{
+        ("li", "met1"):   [(x - RAIL_HALF, RAIL_END, x + RAIL_HALF, source - SOURCE_CLEAR),
+                           (x - 0.115, source - SOURCE_CLEAR, x + 0.115, source + SOURCE_CLEAR),
+                           (x - RAIL_HALF, source + SOURCE_CLEAR, x + RAIL_HALF, height - RAIL_END)],
+        ("met1", "met2"): [(x - 0.13, RAIL_VIAS[0], x + 0.13, height + RAIL_VIAS[1])],
+        ("met2", "met3"): [(x - 0.2, RAIL_VIAS[0], x + 0.2, height + RAIL_VIAS[1])],
+    } for x in (0.0, PITCH)]
+    return [strip_side] + rails
 
 
 def line_ties():
