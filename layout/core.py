@@ -204,18 +204,17 @@ class Plan:
                                                  for block, ohms in self.vss_paths(x).items()))
 
     def ground_paths(self, widths=None):
-        """[(name, ohms)] from each ring and bypass plate of the LNA and the
-        buffer, and from the trim array's vss pin, to the core's vss pin."""
+        """[(name, ohms)] from each ring and bottom plate of the blocks to the
+        core's vss pin."""
         core = self.vss_paths(widths=widths)
-        paths = [(f"{block} {name}", ohms + core[block])
-                 for block, block_list in block_paths().items() for name, ohms in block_list]
-        return paths + [("trim_array vss pin", core["trim_array"])]
+        return [(f"{block} {name}", ohms + core[block])
+                for block, block_list in block_paths().items() for name, ohms in block_list]
 
 
 def block_paths():
-    """Each block's own estimate from its rings and plates to its vss pin.
-    The trim array has none, so it starts at its pin."""
-    return {"lna": lna_block.ground_paths(), "trim_array": [], "buffer": buffer_block.ground_paths()}
+    """Each block's own estimate from its rings and plates to its vss pin."""
+    return {"lna": lna_block.ground_paths(), "trim_array": trim_block.ground_paths(),
+            "buffer": buffer_block.ground_paths()}
 
 
 # ------------------------------------------------------------------------------

@@ -3,18 +3,21 @@
 # Tests of the vss path estimates of the blocks and the core
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
 
 import buffer
 import core
 import lna
 import shapes
+import trim_array
 
 
 def worst(paths):
@@ -145,6 +148,104 @@ def test_fewer_contacts_cost_more():
 
 
 # ------------------------------------------------------------------------------
+# Trim array
+# ------------------------------------------------------------------------------
+
+def test_trim_lists_every_ring_and_plate():
+    instances = re.findall(r"^X(\w+)", (ROOT / "spice" / "trim_array.spice").read_text(), re.M)
+    expected = ([f"{name} {unit} ring" for name in instances if name.startswith("pair")
+                 for unit in ("feedback", "shunt")]
+                + [f"{name} ring" for name in instances if name.startswith("Rline")]
+                + [f"{name} plate" for name in instances if name.startswith("C")])
+    names = [name for name, _ in trim_array.ground_paths()]
+    assert len(expected) == 66
+    assert sorted(names) == sorted(expected)
+
+
+def test_trim_feedback_ring_known_answer():
+    strip_side = 9.3 / 21 + 4.5 / 12 + 3.41 / 8
+    side = 9.3 / 8 + 4.5 / 10 + 3.41 / 8
+    ring = 1 / (1 / strip_side + 2 / side)
+    band = (64.0 - 6.12) * 0.047 / (2 * 7.2)
+    assert dict(trim_array.ground_paths())["pair3a feedback ring"] == pytest.approx(ring + band)
+
+
+def test_trim_shunt_ring_known_answer():
+    strip_side = 9.3 / 21 + 4.5 / 12 + 3.41 / 8
+    side = 9.3 / 26 + 4.5 / 20 + 3.41 / 16
+    ring = 1 / (1 / strip_side + 2 / side)
+    north = (73.4 - 6.12) * 0.047 / 10.32
+    trunk = (50.0 + 10.32 / 2 - 7.2) * 0.047 / (2 * 50.5)
+    band = (73.4 - 64.0) * 0.047 / (2 * 7.2)
+    assert dict(trim_array.ground_paths())["pair3a shunt ring"] == pytest.approx(ring + north + trunk + band)
+
+
+def test_trim_worst_path_under_one_ohm():
+    paths = trim_array.ground_paths()
+    assert all(ohms > 0 for _, ohms in paths)
+    assert worst(paths) < 1.0
+
+
+def test_trim_narrowed_band_goes_over_one_ohm():
+    assert worst(trim_array.ground_paths({"band": 1.0})) > 1.0
+
+
+def test_trim_narrower_straps_cost_more():
+    drawn = dict(trim_array.ground_paths())
+    north = dict(trim_array.ground_paths({"north": 5.0}))
+    assert north["pair3a shunt ring"] > drawn["pair3a shunt ring"]
+    assert north["pair3a feedback ring"] == pytest.approx(drawn["pair3a feedback ring"])
+    assert dict(trim_array.ground_paths({"trunk": 10.0}))["Rline3 ring"] > drawn["Rline3 ring"]
+    assert dict(trim_array.ground_paths({"field": 10.0}))["Cshunt20 plate"] > drawn["Cshunt20 plate"]
+
+
+def test_trim_unknown_strap_fails():
+    with pytest.raises(KeyError):
+        trim_array.ground_paths({"bnad": 2.0})
+
+
+@pytest.mark.parametrize("width", [0.0, -1.0, float("nan")])
+def test_trim_bad_width_fails(width):
+    with pytest.raises(ValueError):
+        trim_array.ground_paths({"north": width})
+
+
+# The drawn cuts of pair3a's feedback ring, against the ties the estimate counts
+
+@pytest.fixture(scope="module")
+def trim_cell(tmp_path_factory):
+    cell, _ = trim_array.trim_array(tmp_path_factory.mktemp("trim_array"))
+    return cell
+
+
+def cuts_in(cell, name, box):
+    number, datatype = shapes.LAYERS[name]
+    x0, y0, x1, y1 = box
+    centres = set()
+    for polygon in cell.get_polygons(layer=number, datatype=datatype):
+        (a, b), (c, d) = polygon.bounding_box()
+        x, y = round((a + c) / 2, 3), round((b + d) / 2, 3)
+        if x0 < x < x1 and y0 < y < y1:
+            centres.add((x, y))
+    return len(centres)
+
+
+def test_drawn_trim_ties_match_the_estimate(trim_cell):
+    x_left = 2 * trim_array.PITCH
+    bottom = trim_array.FEEDBACK_RING_Y
+    top = bottom + trim_array.FEEDBACK_RING
+    strip_side, west_side, _ = trim_array.switch_ties(trim_array.FEEDBACK_RING)
+    regions = ((strip_side, (x_left + 0.31, top - 0.3, x_left + trim_array.PITCH - 0.31, top + 0.75)),
+               (west_side, (x_left - 0.35, bottom - 0.2, x_left + 0.35, top + 0.45)))
+    for tie, region in regions:
+        for (lower, upper), tie_boxes in tie.items():
+            name = shapes.CUTS[(lower, upper)][0]
+            counted = sum(shapes.fill_cuts(lower, upper, *box) for box in tie_boxes)
+            assert counted > 0
+            assert cuts_in(trim_cell, name, region) == counted
+
+
+# ------------------------------------------------------------------------------
 # Core, on blocks of known size
 # ------------------------------------------------------------------------------
 # Stand-in blocks: the LNA's vss pin 160 um up its east edge, the trim
@@ -203,7 +304,8 @@ def test_narrower_core_straps_cost_more(plan):
     drawn = dict(plan.ground_paths())
     assert dict(plan.ground_paths({"column": 4.0}))["lna Msel ring"] > drawn["lna Msel ring"]
     assert dict(plan.ground_paths({"strip": 4.0}))["buffer Ms ring"] > drawn["buffer Ms ring"]
-    assert dict(plan.ground_paths({"strap": 2.0}))["trim_array vss pin"] >= drawn["trim_array vss pin"]
+    trim_ring = "trim_array pair3a feedback ring"
+    assert dict(plan.ground_paths({"strap": 2.0}))[trim_ring] >= drawn[trim_ring]
 
 
 def test_unknown_core_strap_fails(plan):
@@ -230,8 +332,9 @@ def drawn(tmp_path_factory):
 
 def test_drawn_core_lists_every_block_path(drawn):
     names = [name for name, _ in drawn.ground_paths()]
-    assert len(names) == len(lna.ground_paths()) + len(buffer.ground_paths()) + 1
-    assert "trim_array vss pin" in names
+    blocks = (lna, trim_array, buffer)
+    assert len(names) == sum(len(block.ground_paths()) for block in blocks)
+    assert "trim_array pair3a feedback ring" in names
     assert len(names) == len(set(names))
 
 
