@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 import shapes
 from rows import fingers, gate_pads, mim_grid, mim_unit
-from shapes import boxes, grown, place, rectangle, via, wire
+from shapes import (array_ohms, boxes, fill_cuts, grown, parallel_ohms, place, rectangle, strap_ohms,
+                    via, wire)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -89,6 +90,8 @@ LINE_Y        = 3.5
 LINE_PITCH    = 3.0
 LINE_TAP_Y    = 27.4                    # first bit tap on the resistors' north heads
 LINE_RAIL_TOP = 22.0                    # ring contacts stop short of the bit taps
+LINE_RING     = (2.54, 26.29)           # between the centre lines of the generated ring
+LINE_TIE_SPANS = ((0.1, 0.85), (1.69, 2.44))
 
 # ------------------------------------------------------------------------------
 # MIM field
@@ -123,12 +126,14 @@ for column in range(4, 8):
 VSS_BAND_TOP = 7.2
 VSS_NORTH_Y  = 50.0
 VSS_EAST_X   = 73.4
+FIELD_EAST   = 4 * MIM_PITCH - 0.1       # met4 east of the row, up to the east units
+TRUNK_TOP    = FIELD_Y + 2 * MIM_PITCH - 0.1
 SHUNT_PLATE  = (0.0, 54.0, 73.0, FIELD_Y + 2 * MIM_PITCH + 1.0)
 ISLAND       = 0.8         # met3 pad of a via up to met4
 ISLAND_GAP   = 0.4         # wide met3 keeps 0.4 um
 
-# The vss label sits where the longest path, from the west feedback rings
-# along the south edge, is shortest.
+# The vss label sits on the band near the row's east end, between the west
+# feedback rings and the trunk that the shunt rings come down.
 VSS_LABEL_X  = 64.0
 
 # Poly bar across the switch fingers, from the generated cell's origin
@@ -208,6 +213,23 @@ def dummy(cell, x_center, bottom, top):
 # ------------------------------------------------------------------------------
 # Switches
 # ------------------------------------------------------------------------------
+# Each ring is tied up to the vss sheet along its strip side, in three rows
+# of contacts and two spans of vias clear of the source riser, and along both
+# upright sides, in two columns of contacts and a column of vias that runs on
+# past both ends. The inner side takes contacts only, east of the gate exit.
+# The upright sides narrow to one contact beside the source vias, whose pads
+# leave no room for two.
+
+TIE_VIA_SPANS    = ((0.35, 1.15), (1.91, 2.71))
+TIE_VIA2_SPANS   = ((0.3, 1.2), (1.86, 2.76))
+TIE_DEPTH        = (-0.25, 0.71)   # strip side contacts and vias, from the ring's centre line
+TIE_VIA2_DEPTH   = (-0.27, 0.47)   # via2 stay inside the band over the feedback rings
+RAIL_HALF        = 0.3             # upright side contacts, either side of the centre line
+RAIL_END         = 0.3             # the contacts stop short of the corners
+RAIL_VIAS        = (-0.15, 0.4)    # the vias run on past the inner and strip sides
+SOURCE_VIA_DEPTH = 0.945           # from the strip side's centre line to the source vias
+SOURCE_CLEAR     = 0.27            # two columns of contacts keep this far from a source via
+
 
 def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y):
     """A switch in its ring, drawn from its inner side at ring_y (north for the
@@ -256,11 +278,17 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
     wire(local, "met2", [(sources[0], source_via_y), (sources[-1], source_via_y)], 0.26)
     wire(local, "met2", [(PITCH / 2, source_via_y), (PITCH / 2, inward(strip_via_y))], 0.3)
 
-    # Ring up to the vss sheet along its strip side, clear of the source riser, and
-    # along both sides. The inner side takes contacts only, east of the gate exit.
-    ring_tie(local, 0.15, PITCH - 0.15, ring_top, ((0.3, 1.2), (1.86, 2.76)))
+    # Ring up to the vss sheet. The met1 of the strip side is drawn whole, and
+    # joined to the upright sides, so that no notch is left between the pads.
+    if abs(ring_top - source_via_y - SOURCE_VIA_DEPTH) > 1e-3:
+        raise devices.LayoutError(f"the source vias of {switch.name} are {ring_top - source_via_y:.3f} um "
+                                  f"from the strip side, not the {SOURCE_VIA_DEPTH} um that the ties take")
+    for tie in switch_ties(ring_top):
+        draw_tie(local, tie)
+    low, high = TIE_DEPTH
+    rectangle(local, "met1", -RAIL_HALF, ring_top + low, PITCH + RAIL_HALF, ring_top + high)
     for x in (0.0, PITCH):
-        ring_rail(local, x, 0.3, ring_top - 0.3)
+        rectangle(local, "met1", x - RAIL_HALF, source_via_y + SOURCE_CLEAR, x + RAIL_HALF, ring_top + high)
     shapes.cut_fill(local, "li", "met1", exit_x1 + 0.165, -0.115, PITCH, 0.115)
 
     for polygon in local.polygons:
@@ -270,19 +298,57 @@ def switch_unit(cell, switch, x_left, ring_y, flip, track_y, held_y, strip_via_y
         cell.add(polygon.translate(x_left, ring_y))
 
 
-def ring_tie(cell, x0, x1, y, via_spans):
+def ring_tie(x0, x1, y, via_spans):
     """A row of contacts along a ring side from x0 to x1, and vias up to met3 in via_spans."""
-    shapes.cut_fill(cell, "li", "met1", x0, y - 0.115, x1, y + 0.115)
-    for span_x0, span_x1 in via_spans:
-        shapes.cut_fill(cell, "met1", "met2", span_x0, y - 0.13, span_x1, y + 0.13)
-        shapes.cut_fill(cell, "met2", "met3", span_x0, y - 0.2, span_x1, y + 0.2)
+    return {
+        ("li", "met1"):   [(x0, y - 0.115, x1, y + 0.115)],
+        ("met1", "met2"): [(span_x0, y - 0.13, span_x1, y + 0.13) for span_x0, span_x1 in via_spans],
+        ("met2", "met3"): [(span_x0, y - 0.2, span_x1, y + 0.2) for span_x0, span_x1 in via_spans],
+    }
 
 
-def ring_rail(cell, x, y0, y1):
+def ring_rail(x, y0, y1):
     """Contacts and vias up to met3 along an upright ring side centred on x."""
-    shapes.cut_fill(cell, "li", "met1", x - 0.115, y0, x + 0.115, y1)
-    shapes.cut_fill(cell, "met1", "met2", x - 0.13, y0, x + 0.13, y1)
-    shapes.cut_fill(cell, "met2", "met3", x - 0.2, y0, x + 0.2, y1)
+    return {
+        ("li", "met1"):   [(x - 0.115, y0, x + 0.115, y1)],
+        ("met1", "met2"): [(x - 0.13, y0, x + 0.13, y1)],
+        ("met2", "met3"): [(x - 0.2, y0, x + 0.2, y1)],
+    }
+
+
+def draw_tie(cell, tie, dx=0.0, dy=0.0):
+    """Fill each box of a tie {(lower, upper): [box]}, moved by (dx, dy), with cuts."""
+    for (lower, upper), tie_boxes in tie.items():
+        for x0, y0, x1, y1 in tie_boxes:
+            shapes.cut_fill(cell, lower, upper, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
+def switch_ties(height):
+    """The ties of a switch ring height um high, in its unit's frame with the
+    inner side on y = 0: the strip side, then the west and east sides."""
+    low, high = TIE_DEPTH
+    strip_side = {
+        ("li", "met1"):   [(0.15, height + low, PITCH - 0.15, height + high)],
+        ("met1", "met2"): [(x0, height + low, x1, height + high) for x0, x1 in TIE_VIA_SPANS],
+        ("met2", "met3"): [(x0, height + TIE_VIA2_DEPTH[0], x1, height + TIE_VIA2_DEPTH[1])
+                           for x0, x1 in TIE_VIA2_SPANS],
+    }
+    source = height - SOURCE_VIA_DEPTH
+    rails = [{
+        ("li", "met1"):   [(x - RAIL_HALF, RAIL_END, x + RAIL_HALF, source - SOURCE_CLEAR),
+                           (x - 0.115, source - SOURCE_CLEAR, x + 0.115, source + SOURCE_CLEAR),
+                           (x - RAIL_HALF, source + SOURCE_CLEAR, x + RAIL_HALF, height - RAIL_END)],
+        ("met1", "met2"): [(x - 0.13, RAIL_VIAS[0], x + 0.13, height + RAIL_VIAS[1])],
+        ("met2", "met3"): [(x - 0.2, RAIL_VIAS[0], x + 0.2, height + RAIL_VIAS[1])],
+    } for x in (0.0, PITCH)]
+    return [strip_side] + rails
+
+
+def line_ties():
+    """The ties of a line resistor's ring, from its south-west corner: the
+    two spans of the south side, then the west and east sides."""
+    spans = [ring_tie(x0, x1, 0.0, ((x0, x1),)) for x0, x1 in LINE_TIE_SPANS]
+    return spans + [ring_rail(x, 0.3, LINE_RAIL_TOP) for x in (0.0, LINE_RING[0])]
 
 
 def plate_via(cell, x, y, holes):
@@ -355,7 +421,6 @@ def hold_columns(cell, holes):
 def line_resistors(cell, line):
     """trimN up through its line resistor to bitN's riser, and the rings to the vss sheet."""
     south_head = min(boxes(line, "met1"), key=lambda box: box[1])
-    ring_width = max(box[2] for box in boxes(line, "li")) - 0.085
     pins = {}
     for bit in range(4):
         x_left = LINE_X + bit * LINE_PITCH
@@ -372,15 +437,111 @@ def line_resistors(cell, line):
         wire(cell, "met2", [(x_center, tap_y), (RISER_X[bit], tap_y)], 0.26)
         via(cell, "met1", "met2", RISER_X[bit], tap_y)
 
-        for x0, x1 in ((0.1, 0.85), (1.69, 2.44)):
-            ring_tie(cell, x_left + x0, x_left + x1, LINE_Y, ((x_left + x0, x_left + x1),))
-        for x in (0.0, ring_width):
-            ring_rail(cell, x_left + x, LINE_Y + 0.3, LINE_Y + LINE_RAIL_TOP)
+        for tie in line_ties():
+            draw_tie(cell, tie, x_left, LINE_Y)
 
     # One implant over the four, which would otherwise leave narrow gaps
     (x0, y0), (x1, y1) = line.bounding_box()
     rectangle(cell, "psdm", LINE_X + x0, LINE_Y + y0, LINE_X + 3 * LINE_PITCH + x1, LINE_Y + y1)
     return pins
+
+
+# ------------------------------------------------------------------------------
+# Ground paths
+# ------------------------------------------------------------------------------
+# Resistance from each vss ring and bottom plate to the vss pin, worked out
+# from the constants that draw them, as the LNA's estimate is. A ring's sides
+# are taken in parallel, each through its own ties, and a side that two
+# neighbouring rings share counts for both. The sheet is taken as straps from
+# the ring's far end, met3 and met4 counting as parallel sheets where vias
+# join them along the strap:
+#   the band along the south edge, met3 and met4, west or east to the pin,
+#   the trunk east of the row, met3 and met4, down into the band,
+#   north of the row, only the met3 below the holes round the shunt vias.
+# A bottom plate is half a plate and then a plate for each unit step to the
+# trunk, down columns 2 and 3 over the row or west along rows 0 and 1.
+
+NORTH_WIDTH = SHUNT_VIA_Y - ISLAND / 2 - ISLAND_GAP - VSS_NORTH_Y
+STRAP_NAMES = ("band", "trunk", "north", "field")
+
+
+def tie_ohms(tie):
+    """A tie's cut arrays in series, each counting its cuts in parallel."""
+    return sum(array_ohms(lower, upper, sum(fill_cuts(lower, upper, *box) for box in tie_boxes))
+               for (lower, upper), tie_boxes in tie.items())
+
+
+def ring_ohms(ties):
+    return parallel_ohms(*(tie_ohms(tie) for tie in ties))
+
+
+def pair_names():
+    """Schematic names of the bit columns from west to east, with their x."""
+    counted = {}
+    names = []
+    for index, kind in enumerate(ROW):
+        if not isinstance(kind, int):
+            continue
+        counted[kind] = counted.get(kind, 0) + 1
+        suffix = "" if ORDER.count(kind) == 1 else "abcdefgh"[counted[kind] - 1]
+        names.append((f"pair{kind}{suffix}", index * PITCH))
+    return names
+
+
+def ground_paths(widths=None):
+    """[(name, ohms)] of the worst path from each vss ring and bottom plate to
+    the vss pin. widths sets the width in um of named straps (STRAP_NAMES) in
+    place of the drawn ones, to see what a narrower strap costs."""
+    widths = dict(widths or {})
+    for name, width in widths.items():
+        if name not in STRAP_NAMES:
+            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
+        if not width > 0:
+            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    band = widths.get("band", VSS_BAND_TOP)
+    trunk = widths.get("trunk", FIELD_EAST - VSS_EAST_X)
+    north = widths.get("north", NORTH_WIDTH)
+    field = widths.get("field", MIM_PLATE)
+
+    def along_band(x):
+        return strap_ohms(abs(x - VSS_LABEL_X), met3=band, met4=band)
+
+    def down_trunk(y, x=VSS_EAST_X):
+        return strap_ohms(y - VSS_BAND_TOP, met3=trunk, met4=trunk) + along_band(x)
+
+    paths = []
+
+    # Switch rings: the feedback rings into the band, the shunt rings east
+    # under the field and down the trunk
+    feedback = ring_ohms(switch_ties(FEEDBACK_RING))
+    shunt = ring_ohms(switch_ties(SHUNT_RING))
+    for name, x_left in pair_names():
+        paths.append((f"{name} feedback ring", feedback + along_band(x_left)))
+    for name, x_left in pair_names():
+        east = strap_ohms(VSS_EAST_X - x_left, met3=north)
+        paths.append((f"{name} shunt ring", shunt + east + down_trunk(VSS_NORTH_Y + north / 2)))
+
+    # Line resistor rings, in the trunk, from the top of their rails
+    line = ring_ohms(line_ties())
+    for bit in range(4):
+        east_side = LINE_X + bit * LINE_PITCH + LINE_RING[0]
+        paths.append((f"Rline{bit} ring", line + down_trunk(LINE_Y + LINE_RAIL_TOP, east_side)))
+
+    # Bottom plates, the bypass units numbered by rows from the south
+    square = strap_ohms(MIM_PITCH, met3=field)
+    across = strap_ohms(FIELD_EAST - VSS_EAST_X, met3=field, met4=field)
+    bypass, lines = [], []
+    for (column, row), (top, _) in sorted(GRID.items(), key=lambda item: (item[0][1], item[0][0])):
+        if column < 4:
+            ohms = (row - 2 + max(2 - column, 0) + 0.5) * square + down_trunk(TRUNK_TOP)
+        else:
+            entry = FIELD_Y + min(row, 1) * MIM_PITCH + MIM_PLATE / 2
+            ohms = (column - 4 + max(row - 1, 0) + 0.5) * square + across + down_trunk(entry)
+        if top == "shunt":
+            bypass.append((f"Cshunt{len(bypass) + 1} plate", ohms))
+        else:
+            lines.append((f"Cline{column - 4}{'abc'[row]} plate", ohms))
+    return paths + bypass + sorted(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -392,9 +553,13 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
     generated = devices.generate([FEEDBACK_SWITCH, SHUNT_SWITCH, LINE, MIM], folder)
     feedback = generated[FEEDBACK_SWITCH.name]
     shunt = generated[SHUNT_SWITCH.name]
-    for switch, height in ((feedback, FEEDBACK_RING), (shunt, SHUNT_RING)):
-        if abs(max(box[3] for box in boxes(switch, "li")) - 0.085 - height) > 1e-3:
-            raise devices.LayoutError(f"the ring of {switch.name} is no longer {height} um high")
+    rings = ((feedback, (PITCH, FEEDBACK_RING)), (shunt, (PITCH, SHUNT_RING)),
+             (generated[LINE.name], LINE_RING))
+    for device_cell, (width, height) in rings:
+        found = tuple(max(box[index] for box in boxes(device_cell, "li")) - 0.085 for index in (2, 3))
+        if abs(found[0] - width) > 1e-3 or abs(found[1] - height) > 1e-3:
+            raise devices.LayoutError(f"the ring of {device_cell.name} is {found[0]:.3f} x {found[1]:.3f} um, "
+                                      f"not the {width} x {height} um that the ties and ground_paths take")
     cell = gdstk.Cell("trim_array")
     holes = []
 
@@ -444,11 +609,10 @@ def trim_array(folder=ROOT / "build" / "layout" / "trim_array_devices"):
         cell.add(polygon)
 
     # vss met4 along the south edge and east of the row
-    field_east = 4 * MIM_PITCH - 0.1
-    rectangle(cell, "met4", 0, 0, field_east, VSS_BAND_TOP)
-    rectangle(cell, "met4", VSS_EAST_X, 0, field_east, FIELD_Y + 2 * MIM_PITCH - 0.1)
-    shapes.cut_fill(cell, "met3", "met4", 0.5, 5.5, field_east - 0.5, 6.5)
-    for x in range(80, int(field_east), 10):
+    rectangle(cell, "met4", 0, 0, FIELD_EAST, VSS_BAND_TOP)
+    rectangle(cell, "met4", VSS_EAST_X, 0, FIELD_EAST, TRUNK_TOP)
+    shapes.cut_fill(cell, "met3", "met4", 0.5, 5.5, FIELD_EAST - 0.5, 6.5)
+    for x in range(80, int(FIELD_EAST), 10):
         shapes.cut_fill(cell, "met3", "met4", x, 8.0, x + 1.0, FIELD_Y + 2 * MIM_PITCH - 1.0)
 
     # Shunt plate
@@ -473,3 +637,6 @@ if __name__ == "__main__":
     cell, pins = trim_array()
     shapes.write_gds(cell, ROOT / "build" / "layout" / "trim_array.gds")
     shapes.describe(cell, pins)
+    print("ground paths to the vss pin")
+    for name, ohms in ground_paths():
+        print(f"  {name:22s} {ohms:6.3f} ohm")
