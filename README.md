@@ -11,27 +11,32 @@ load. Resistive shunt feedback from drain to gate, a gate coil and a source
 degeneration coil give a broadband input match without a matching
 resistor, as in the input-match analysis of *Design of 0.13-um CMOS Low
 Noise Amplifier with Enhanced Input Matching Performance and Flat Gain for
-Cognitive Radio Application* (section 3.3.2). The feedback resistor is a
-binary res_high_po trim array between two MIM DC blocks. The range switch
-adds a low-gain resistor in parallel, turns off M1b through its cascode and
-halves the width of the bias replica, so that M1a runs at twice the
-density. A source follower drives the load. The core (LNA, trim array and
-buffer) is drawn by a gdstk script and signed off from its extraction, and
-the bias block and the coils stay schematics.
+Cognitive Radio Application* (section 3.3.2). M1 is 840 um at about 11 mA,
+and a PMOS bleed carries about half of that current past RL, so that RL
+can be larger at the same drop. The trim acts on two binary res_high_po
+arrays on the same four bits: one in the feedback path between two MIM DC
+blocks, and one that shunts the AC-coupled drain to a bypassed node held
+at vcm, so that each code step lowers the gain while the input stays
+matched. The trim and range lines are filtered inside the core. The range
+switch adds a low-gain resistor and a drain shunt, turns off M1b through
+its cascode and the bleed through its gate, and halves the width of the
+bias replica. A source follower drives the load. The core (LNA, trim
+arrays and buffer) is drawn by a gdstk script and signed off from its
+extraction, and the bias block and the coils stay schematics.
 
 ## 1 Block diagram
 
 ```
              +------------------------- mirga_core -------------------------+
 rf_in - Lg --+- in - Cin -+- gate - M1a/M1b - M2a/M2b -+- drain - Cc - Mf --+- Cout - rf_out
-             |            |           |                |               |    |
-             |            |          src              RL to vdd        Ms   |
-             |            +-- Cfg --[ trim array || Rlow ]-- Cfd ------+    |
-             |            |                                                 |
-             |           Rgb                                                |
-             +------------|----------|--------------------------------------+
+             |            |           |                |   |           |    |
+             |            |          src          RL, bleed to vdd     Ms   |
+             |            +-- Cfg --[ feedback array || Rlow ]-- Cfd --+    |
+             |            |                       [ shunt array ]-- Cfd     |
+             |           Rgb                           |                    |
+             +------------|----------|---------------- shunt (vcm) ---------+
                         vgate       src - Ls - vss
-iref - mirga_bias - vgate, vcas, vcm, vfollow, vsink
+iref - mirga_bias - vgate, vcas, vcm, vfollow, vsink, vbleed
 ```
 
 ## 2 Results
