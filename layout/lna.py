@@ -21,9 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# M1 and the cascodes carry a dummy finger at each end. The generator draws
-# no res_high_po strip shorter than l = 0.5 and Magic flags strips up to that
-# length (P+poly.1a), so the range shunt's strip is 0.55 um long.
+# M1 and the cascodes carry a dummy finger at each end. Note that the
+# generator draws no res_high_po strip shorter than l = 0.5 and Magic flags
+# strips up to that length (P+poly.1a).
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -38,7 +38,7 @@ LOW_SWITCH   = devices.Device("lna_low_switch", NFET, "w 5 l 0.15 nf 10 full_met
 SHUNT_SWITCH = devices.Device("lna_shunt_switch", NFET, "w 5 l 0.15 nf 24 full_metal 1")
 LOAD         = devices.Device("lna_load", "sky130_fd_pr__res_high_po_5p73", "l 2.5")
 LOW_RES      = devices.Device("lna_low_resistor", "sky130_fd_pr__res_high_po_5p73", "l 2.4")
-SHUNT_RES    = devices.Device("lna_shunt_resistor", "sky130_fd_pr__res_high_po_2p85", "l 0.55")
+SHUNT_RES    = devices.Device("lna_shunt_resistor", "sky130_fd_pr__res_high_po_2p85", "l 1.0")
 GATE_BIAS    = devices.Device("lna_gate_bias", "sky130_fd_pr__res_high_po_1p41", "l 7.49")
 RANGE_RES    = devices.Device("lna_range_resistor", "sky130_fd_pr__res_high_po_1p41", "l 21")
 BLEED_RES    = devices.Device("lna_bleed_resistor", "sky130_fd_pr__res_high_po_0p35", "l 19.1")

@@ -117,10 +117,11 @@ XCfg11  gate  feedback_gate  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRlow   feedback_drain low_mid vss sky130_fd_pr__res_high_po_5p73 l=2.4
 XMlow   low_mid range    feedback_gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=50 nf=10
 + ad=7.25  as=8.7   pd=52.9   ps=63.48
-* Range shunt, a strip of the shortest length that the kit draws (0.55 um)
-* and its switch from the drain to the held shunt node. It lowers the low
-* range's gain, which the larger RL raised, while Rin stays matched.
-XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=0.55
+* Range shunt, a short strip and its switch from the drain to the held
+* shunt node. It lowers the low range's gain, which the larger RL raised,
+* while Rin stays matched. Its length centres the low range's trim between
+* ss and ff on the extracted core.
+XRshunt_low feedback_drain shunt_mid vss sky130_fd_pr__res_high_po_2p85 l=1.0
 XMshunt_low shunt_mid      range     shunt vss sky130_fd_pr__nfet_01v8 l=0.15 w=120 nf=24
 + ad=17.4  as=18.85 pd=126.96 ps=137.54
 
