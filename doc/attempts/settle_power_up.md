@@ -17,7 +17,8 @@ alone, and it was run with `signoff sim signoff/mirga.toml tran -j 2
 | 1 (landed) | Cfg from 30 to 20 pF | 1.33 us, 1.35 us on the extracted core | none |
 | 2 | Rgb from 2 to 1 kohm | 1.28 us | nf_high 0.1 dB worse at ff, 85 C (5.88 dB) |
 | 3 | Bias replica and its mirror at twice the current | 1.24 us | 0.2 mA of supply current |
-| 4 (landed) | Band around each range's operating point, power-up timed without the tone and with the high range held | 1.41 us, 1.72 us at ss, 85 C, 1.89 V | none, bench only |
+| 4 | Band around each range's operating point, power-up timed without the tone and with the high range held | 1.41 us, 1.72 us at ss, 85 C, 1.89 V | none, bench only |
+| 5 (landed) | The drawn second design (bleed, drain-shunt trim, filtered control lines, 840 um M1) with the bench of attempt 4 | 1.80 us, 1.88 us at ss, 85 C, 1.71 V | the whole core |
 
 A transient that saves every bias node at the same point shows vgate
 within 5 mV at 0.91 us, vcas at 0.92 us, vfollow at 1.22 us, the LNA gate
@@ -37,3 +38,8 @@ band near 1.25 us, falls 7.4 to 7.9 mV below its operating point by
 point at 2.5 us. The slow mode is the one described above, and the
 undershoot shows that it is not a single pole. The row stays pending with
 the new worst figure.
+
+Attempt 5 is the whole `signoff run signoff/mirga.toml` of the drawn second
+design on its extracted core. It misses at every point: 1.04 to 1.07 us at
+ff, 1.41 to 1.48 us at tt and 1.79 to 1.88 us at ss. Its slow mode was not
+analysed yet.
