@@ -96,7 +96,7 @@ two-tone: layout
 # the trim picked at the corner with 27 C and 1.8 V (signoff sim
 # signoff/mirga.toml trim --corner ss|ff --at vdd=1.8 --at temp=27
 # --samples 0). Every run is made bare and with its parts, two at a time.
-PACKAGE_POINTS := ss:1.71:-40:10:12 ff:1.71:85:3:4
+PACKAGE_POINTS := ss:1.71:-40:10:12 ff:1.71:85:1:1
 PACKAGE_PARTS  := --at pad_capacitance=0.3e-12 --at src_bond_inductance=0.5e-9
 WELL_BARE      := --at well_capacitance=0
 WELL_PARTS     := --at well_capacitance=0.1e-12

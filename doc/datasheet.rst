@@ -12,44 +12,47 @@ pin rf_in to the 100 ohm load is 12 dB in the high range and 3 dB in the low
 range. A 4-bit code trims each range once, at 27 C and 1.8 V.
 
 The LNA is a cascode common-source stage of nfet_01v8 devices, M1a and M1b
-under the cascodes M2a and M2b, with a 150 ohm res_high_po load RL.
-Resistive shunt feedback from drain to gate, the gate coil Lg and the source
-coil Ls give a broadband input match without a matching resistor, after the
-input-match analysis of *Design of 0.13-um CMOS Low Noise Amplifier with
-Enhanced Input Matching Performance and Flat Gain for Cognitive Radio
-Application* (section 3.3.2). The gate is driven through Cin (39.6 pF) and
-biased from vgate through Rgb (2 kohm).
+(840 um in all) under the cascodes M2a and M2b, with a 107 ohm res_high_po
+load RL. A PMOS bleed from vdd to the drain carries about half of M1's
+11.4 mA, so that RL can be larger at the same drop. Resistive shunt
+feedback from drain to gate, the gate coil Lg and the source coil Ls give a
+broadband input match without a matching resistor, after the input-match
+analysis of *Design of 0.13-um CMOS Low Noise Amplifier with Enhanced Input
+Matching Performance and Flat Gain for Cognitive Radio Application*
+(section 3.3.2). The gate is driven through Cin (30.6 pF) and biased from
+vgate through Rgb (2 kohm).
 
-The feedback resistor is the trim array, which sits between the MIM DC
-blocks Cfd (10.8 pF) and Cfg (19.8 pF). It contains a base of four
-res_high_po strips in parallel with binary groups of 1, 2, 4 and 8 unit
-strips, and each unit has an nfet switch at its gate-side end. Two strips
-of about 3.5 kohm hold the array at vcm (about 0.5 V), which leaves the
-switches at least 1.2 V of gate drive. Rf runs from about 4 kohm at code 0
-to 177 ohm at code 15.
+The trim acts on two binary res_high_po arrays on the same four bits, 1,
+2, 4 and 8 unit pairs. The feedback array sits between the MIM DC blocks
+Cfd and Cfg (19.8 pF each), with a base of four strips. The shunt array
+joins the AC-coupled drain to a node bypassed by 36 pF and held at vcm
+(about 0.5 V). Each code step adds conductance to both, so the gain falls
+while the input stays matched. Each trim line enters the core through a
+res_high_po strip and is bypassed by 5.4 pF, so that a host that drives
+the pins through its own resistance leaves the switch gates still at RF.
 
-The range switch is the pin low_gain. In the low range it puts Rlow (about
-350 ohm) in parallel with the array, turns M1b off by pulling the gate of
-its cascode M2b to vss, and halves the width of the bias replica. M1a, which
-holds 160 of the 560 um of M1, then runs at twice the current density of the
-high range, and the range step stays flat over temperature.
+The range switch is the pin low_gain, filtered the same way. In the low
+range it puts Rlow in parallel with the feedback array and a range shunt
+on the drain, turns M1b off by pulling the gate of its cascode M2b to vss,
+turns the bleed off through its gate, and halves the width of the bias
+replica.
 
-A source follower Mf (200 um at about 6 mA, its body tied to its source in a
-deep n-well) with a 0.5 um long sink Ms drives the load through Cout
+A source follower Mf (600 um at about 6 mA, its body tied to its source in
+a deep n-well) with a 0.5 um long sink Ms drives the load through Cout
 (30.6 pF). The follower gate is coupled from the drain through Cc (3.6 pF)
 and biased from vfollow through a 10 kohm strip.
 
 The bias block mirga_bias is a cascode current mirror fed from the reference
 current at iref. A replica of M1 and M2 with the switched ratio sets vgate
 and vcas, a replica of Mf sets vfollow, the iref diode itself gives vsink,
-and a supply divider with a flipped follower gives vcm. Every branch is
-forced from iref, so the block has no zero-current state and needs no
-start-up circuit.
+a diode of the bleed's finger gives vbleed, and a supply divider with a
+flipped follower gives vcm. Every branch is forced from iref, so the block
+has no zero-current state and needs no start-up circuit.
 
-Lg (2.5 nH) and Ls (0.35 nH) are lumped coils with a Q of 8 at 1 GHz. They
-are placed outside the drawn core, because Magic extracts no inductance. The
-drawn core mirga_core contains the LNA, the trim array and the buffer, and
-the bias block stays a schematic with estimated wire loads.
+Lg (2.8 nH) and Ls (0.45 nH) are lumped coils with a Q of 8 at 1 GHz. They
+are placed outside the drawn core, because Magic extracts no inductance.
+The drawn core mirga_core contains the LNA, both trim arrays and the
+buffer, and the bias block stays a schematic with estimated wire loads.
 
 The block diagram below shows the signal path, with the drawn core in the
 box.
@@ -59,15 +62,15 @@ box.
                     +----------------------------------- mirga_core ------------------------------------+
       rf_in -- Lg --+-- in -- Cin --+-- gate -- M1a/M1b -- M2a/M2b --+-- drain -- Cc -- Mf --+-- Cout --+-- rf_out
                     |               |              |                 |                       |          |     |
-                    |               |             src               Cfd  RL to vdd          Ms          |  100 ohm
+                    |               |             src               Cfd  RL, bleed to vdd   Ms          |  100 ohm
                     |               |                                |                       |          |
-                    |               +-- Cfg -- trim array || Rlow ---+                      vss         |
-                    |               |         (held at vcm)                                             |
+                    |               +-- Cfg -- feedback array || Rlow+-- shunt array        vss         |
+                    |               |         (held at vcm)               (bypassed, vcm)               |
                     |              Rgb                                                                  |
                     +---------------|--------------|----------------------------------------------------+
                                   vgate           src -- Ls -- vss
 
-      iref -- mirga_bias -- vgate, vcas, vcm, vfollow, vsink
+      iref -- mirga_bias -- vgate, vcas, vcm, vfollow, vsink, vbleed
 
 2 Pins
 ======
@@ -85,32 +88,33 @@ rf_out        output     0 V DC, AC coupled through Cout            RF output in
 low_gain      input      0 V or vdd, static                         vdd selects the low range
 trim0..trim3  input      0 V or vdd, static                         trim code of the selected range, trim3 the MSB
 iref          input      100 uA at 27 C into the pin, 0.98 V at tt  reference current, proportional to temperature
-vdd           supply     1.71 to 1.89 V                             supply, 11.3 mA at tt in the high range
+vdd           supply     1.71 to 1.89 V                             supply, 18.2 mA at tt in the high range
 vss           ground     0 V                                        ground and return of Ls
 ============  =========  =========================================  ==============================================
 
-The core mirga_core has the 15 pins below. Each one is labelled on metal at
-the edge named in the table. The two DC levels are for the high and the low
-range at tt.
+The core mirga_core has the 16 pins below. Each one is labelled on metal at
+the edge named in the table. Where two DC levels are given, they are for
+the high and the low range at tt.
 
 ========  =========  ===============  =====  ============================================
 Pin       Direction  Level at tt      Edge   Function
 ========  =========  ===============  =====  ============================================
 in        input      0 V              west   LNA input after Lg, DC blocked by Cin
-src       inout      1.3 and 0.8 mV   west   sources of M1a and M1b, to Ls
-rf_out    output     0 V              south  follower output through Cout
-low_gain  input      0 V or vdd       south  range switch
-trim0     input      0 V or vdd       south  one unit of the trim array
-trim1     input      0 V or vdd       south  two units
-trim2     input      0 V or vdd       south  four units
-trim3     input      0 V or vdd       south  eight units
-vgate     input      0.79 and 0.84 V  south  M1 gate bias through Rgb
-vcas      input      1.02 and 1.07 V  south  gate of M2a, passed to M2b in the high range
-vcm       input      0.51 V           south  hold level of the trim array
-vfollow   input      1.32 V           east   follower gate bias through the 10 kohm strip
+src       inout      4.0 and 2.4 mV   west   sources of M1a and M1b, to Ls
+rf_out    output     0 V              north  follower output through Cout
+low_gain  input      0 V or vdd       north  range switch, filtered inside the core
+trim0     input      0 V or vdd       south  one unit pair of the trim arrays
+trim1     input      0 V or vdd       south  two unit pairs
+trim2     input      0 V or vdd       south  four unit pairs
+trim3     input      0 V or vdd       south  eight unit pairs
+vgate     input      0.82 and 0.88 V  north  M1 gate bias through Rgb
+vcas      input      1.15 and 1.21 V  north  gate of M2a, passed to M2b in the high range
+vbleed    input      0.40 and 0.45 V  north  bleed gate bias through its filter
+vcm       input      0.51 V           south  hold level of the trim arrays
+vfollow   input      1.23 V           east   follower gate bias through the 10 kohm strip
 vsink     input      0.98 V           east   gate of the sink Ms
-vdd       supply     1.8 V            north  supply strap on met3
-vss       ground     0 V              south  ground strap on met3
+vdd       supply     1.8 V            north  supply strap
+vss       ground     0 V              south  ground strap
 ========  =========  ===============  =====  ============================================
 
 3 Operating conditions
@@ -129,25 +133,25 @@ Load at rf_out             100 ohm
 Reference current at iref  100 uA at 27 C, scaled by T / 300.15 K, flowing into the pin
 Control pins               static, driven to 0 V or vdd
 Trim                       once per part at 27 C and 1.8 V, then held
-Source return              Ls (0.35 nH) as the whole return, bond wire included
+Source return              Ls (0.45 nH) as the whole return, bond wire included
 Pad at rf_in               none
 =========================  ============================================================
 
 The reference current comes from a constant-gm generator on the host chip.
 The benches make it with a behavioural current source of the simulator
 temperature, outside the IP. The control pins drive transistor gates
-directly, so only the two rail levels below were simulated. A host that
-drives them through 2 kohm keeps the match but moves the gain by up to
-0.215 dB (section 4.6).
+through the core's line filters, so only the two rail levels below were
+simulated. A host that drives them through 2 kohm keeps the match and the
+gain (section 4.6).
 
 ========  =================  ====================================
 Pin       0 V                vdd
 ========  =================  ====================================
 low_gain  high range, 12 dB  low range, 3 dB
-trim0     bit 0 off          one unit on, lower Rf and lower gain
-trim1     bit 1 off          two units on
-trim2     bit 2 off          four units on
-trim3     bit 3 off          eight units on
+trim0     bit 0 off          one unit pair on, lower gain
+trim1     bit 1 off          two unit pairs on
+trim2     bit 2 off          four unit pairs on
+trim3     bit 3 off          eight unit pairs on
 ========  =================  ====================================
 
 The corners below are those of the specification's locked limits. Each row
@@ -197,7 +201,7 @@ Run  Command
 4    signoff sim signoff/mirga.toml tran --corner tt --at vdd=1.8 --at temp=27 --samples 0 --out build/datasheet/tran
 5    signoff sim signoff/mirga.toml noise --corner ff --at vdd=1.71 --at temp=85 --samples 0 --out build/datasheet/noise_ff
 6    signoff sim signoff/mirga.toml stability --corner ss --at vdd=1.89 --at temp=85 --samples 0 --out build/datasheet/stability_ss
-7    the deck of run 1 with op in place of its sweeps, both ranges, run in ngspice with set ngbehavior=hsa
+7    the deck of run 1 with op in place of its sweeps, both ranges, through signoff sim at tt, 1.8 V and 27 C
 8    signoff sim signoff/mirga.toml trim --corner tt --at vdd=1.8 --at temp=27 --samples 0 --out build/datasheet/trim
 9    make nominal-gains, which is signoff sim signoff/mirga.toml model --corner tt --at vdd=1.8 --at temp=27 --samples 0
 ===  ==============================================================================================================================
@@ -208,62 +212,55 @@ Run  Command
 The rows below hold the gains after trim at 1 GHz. Each range is trimmed at
 27 C and 1.8 V and then held with its code at the point (section 5).
 
-==========================  ==========  =====  ===========================  =======  ======  ====  =======
-Row                         Limit       Worst  Worst at                     Typical  Best    Unit  Status
-==========================  ==========  =====  ===========================  =======  ======  ====  =======
-gain_high_trimmed           11 to 13    11.08  ff, 85 C, 1.71 V             12.00    12.60   dB    met
-gain_high_trimmed_mismatch  11 to 13    11.27  tt, -40 C, 1.71 V, sample 4  12.00    12.58   dB    met
-step_trimmed                8.5 to 9.5  9.45   ff, -40 C, 1.89 V            8.89     8.75    dB    met
-step_trimmed_mismatch       8.5 to 9.5  8.78   tt, 85 C, 1.71 V, sample 8   8.89     9.17    dB    met
-trim_cover_high             >= 0        1.15   ff, 27 C, 1.8 V              2.48     2.48    dB    met
-trim_cover_low              >= 0        0.67   ss, 27 C, 1.8 V              1.83     1.83    dB    met
-s11_trimmed (project)       <= -8       -7.70  ff, 85 C, 1.71 V             -10.20   -10.50  dB    pending
-flatness_trimmed (project)  <= 1.5      2.09   ff, -40 C, 1.71 V            0.75     0.60    dB    pending
-nf_trimmed (project)        <= 5        5.30   ss, 85 C, 1.71 V             4.47     3.46    dB    pending
-==========================  ==========  =====  ===========================  =======  ======  ====  =======
+==========================  ==========  ======  ===========================  =======  ======  ====  =======
+Row                         Limit       Worst   Worst at                     Typical  Best    Unit  Status
+==========================  ==========  ======  ===========================  =======  ======  ====  =======
+gain_high_trimmed           11 to 13    11.28   ss, -40 C, 1.71 V            11.98    12.37   dB    met
+gain_high_trimmed_mismatch  11 to 13    11.46   tt, -40 C, 1.71 V, sample 6  11.98    12.48   dB    met
+step_trimmed                8.5 to 9.5  9.30    ff, 85 C, 1.89 V             8.98     8.93    dB    met
+step_trimmed_mismatch       8.5 to 9.5  8.85    tt, -40 C, 1.71 V, sample 7  8.98     9.01    dB    met
+trim_cover_high             >= 0        0.40    ff, 27 C, 1.8 V              1.84     1.84    dB    met
+trim_cover_low              >= 0        0.18    ff, 27 C, 1.8 V              1.71     1.71    dB    met
+s11_trimmed (project)       <= -8       -10.38  ss, 85 C, 1.71 V             -11.24   -11.33  dB    met
+flatness_trimmed (project)  <= 1.5      1.24    ss, 85 C, 1.89 V             1.11     0.92    dB    met
+nf_trimmed (project)        <= 5        4.24    ff, 85 C, 1.71 V             3.58     2.93    dB    met
+==========================  ==========  ======  ===========================  =======  ======  ====  =======
 
-The typical cells come from run 8, which picked code 7 in the high range
-and code 8 in the low range. The typical cells of the mismatch rows are
-those of the same run without mismatch.
-
-The row s11_trimmed is S11 from 0.3 to 2 GHz at the picked codes in both
-ranges. Its worst point is the high range at code 3. The rows
-flatness_trimmed and nf_trimmed hold the high range's flatness and its noise
-figure from .noise over the same band at the picked code, against the
-specification's limits of 1.5 dB and 5 dB. A fast part at code 3 tilts by
-up to 2.09 dB, and a slow part at code 10 reads 5.30 dB at 85 C and
-1.71 V. Their figures come from `signoff sim signoff/mirga.toml trim
---samples 0` on the extracted core with the bias schematic.
+The typical cells come from run 8, which picked code 6 in the high range
+and code 7 in the low range. The typical cells of the mismatch rows are
+those of the same run without mismatch. The rows s11_trimmed,
+flatness_trimmed and nf_trimmed hold S11 in both ranges, and the high
+range's flatness and noise figure from .noise, from 0.3 to 2 GHz at the
+picked codes.
 
 4.2 Small signal before trim
 ----------------------------
 
 The rows below are taken at code 8 from the sparam bench, over 0.3 to 2 GHz.
 The row gain_high_pretrim has no limit, and its worst and best cells hold
-the least and greatest gain. The least is at ff, 85 C and 1.71 V, where the
-crossing run reads the same 9.25 dB. The stretch rows gate nothing.
+the least and greatest gain. The stretch rows gate nothing.
 
-=================  ======  ======  =================  =======  ======  ====  ===============
-Row                Limit   Worst   Worst at           Typical  Best    Unit  Status
-=================  ======  ======  =================  =======  ======  ====  ===============
-gain_high_pretrim  none    9.25    ff, 85 C, 1.71 V   11.66    13.21   dB    reported
-flatness_high      <= 1.5  1.22    ff, 85 C, 1.71 V   0.65     0.58    dB    met
-s11_high           <= -8   -11.82  ss, -40 C, 1.71 V  -15.07   -15.46  dB    met
-s11_low            <= -8   -8.96   ss, -40 C, 1.71 V  -10.20   -10.50  dB    met
-s11_high_stretch   <= -10  -11.82  ss, -40 C, 1.71 V  -15.07   -15.46  dB    met, stretch
-s11_low_stretch    <= -10  -8.96   ss, -40 C, 1.71 V  -10.20   -10.50  dB    missed, stretch
-=================  ======  ======  =================  =======  ======  ====  ===============
+=================  ======  =====  =================  =======  ======  ====  ===============
+Row                Limit   Worst  Worst at           Typical  Best    Unit  Status
+=================  ======  =====  =================  =======  ======  ====  ===============
+gain_high_pretrim  none    9.18   ff, 85 C, 1.71 V   11.40    12.89   dB    reported
+flatness_high      <= 1.5  1.41   ss, 85 C, 1.89 V   0.94     0.54    dB    met
+s11_high           <= -8   -9.92  ss, 85 C, 1.71 V   -11.79   -11.86  dB    met
+s11_low            <= -8   -9.97  ff, 85 C, 1.71 V   -11.88   -13.11  dB    met
+s11_high_stretch   <= -10  -9.92  ss, 85 C, 1.71 V   -11.79   -11.86  dB    missed, stretch
+s11_low_stretch    <= -10  -9.97  ff, 85 C, 1.71 V   -11.88   -13.11  dB    missed, stretch
+=================  ======  =====  =================  =======  ======  ====  ===============
 
-The typical gain at 1 GHz is 11.66 dB in the high range and 3.11 dB in the
+The typical gain at 1 GHz is 11.40 dB in the high range and 2.76 dB in the
 low range (run 1).
 
 .. figure:: plots/gain_frequency.png
 
-   Voltage gain of both ranges at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), sparam bench from `make plots` on the extracted core, with the model dashed.
+   Voltage gain of both ranges at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), sparam bench from `make plots` on the extracted core of the first design, with the model dashed. Not yet redrawn for the second design.
 
 .. figure:: plots/s11.png
 
-   S11 of both ranges at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), sparam bench from `make plots` on the extracted core, with the model dashed.
+   S11 of both ranges at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), sparam bench from `make plots` on the extracted core of the first design, with the model dashed. Not yet redrawn for the second design.
 
 4.3 Noise and stability
 -----------------------
@@ -275,9 +272,9 @@ The noise figure is that of the high range at code 8 from 0.3 to 2 GHz
 ===============  ==========  =====  ================  =======  =====  ====  ===============
 Row              Limit       Worst  Worst at          Typical  Best   Unit  Status
 ===============  ==========  =====  ================  =======  =====  ====  ===============
-nf_high          <= 5        5.87   ff, 85 C, 1.71 V  4.64     3.91   dB    pending
-nf_high_stretch  <= 4        5.87   ff, 85 C, 1.71 V  4.64     3.91   dB    missed, stretch
-stability_k      >= 1        6.28   ss, 85 C, 1.89 V  7.99     11.82  none  met
+nf_high          <= 5        4.73   ff, 85 C, 1.71 V  3.69     3.06   dB    met
+nf_high_stretch  <= 4        4.73   ff, 85 C, 1.71 V  3.69     3.06   dB    missed, stretch
+stability_k      >= 1        8.03   ss, 85 C, 1.89 V  9.87     14.20  none  met
 resistor_noise   0.9 to 1.1  1.000  tt                1.000    1.000  none  met
 ===============  ==========  =====  ================  =======  =====  ====  ===============
 
@@ -289,33 +286,30 @@ device, not from the core.
 4.4 Whole circuit in transient
 ------------------------------
 
-The tran bench starts with all nodes at 0 V, ramps the supply and the
-reference in 0.2 us, changes the range at 1.6 us and measures the gain with
-a -30 dBm tone at 1 GHz in a window of each range, before trim at code 8.
-The row function takes the larger error of the two ranges against 12 dB
-and 3 dB. The settling rows time the LNA drain into a 5 mV band around
-its operating point in each range, which the bench solves first. They are
-taken in runs without the tone, and the power-up run keeps the high range
-to 3.1 us. The settling figures come from `signoff sim signoff/mirga.toml
-tran -j 2 --samples 0` over every point of the rows, run after this
-change of the bench, and the others from the last whole signoff run, which
-they equal to the last digit.
+The tran bench first solves the operating point of each range. It measures
+the gain before trim at code 8 with a -30 dBm tone at 1 GHz in two 120 ns
+runs that start from the settled state of each range, and takes the power
+from the high range's operating point. The row function takes the larger
+error of the two ranges against 12 dB and 3 dB. It then starts from all
+nodes at 0 V, ramps the supply and the reference in 0.2 us, and times the
+LNA drain into a 5 mV band around its operating point, in a run that keeps
+the high range to 3.1 us and in one that changes the range at 1.6 us, both
+without the tone.
 
-================  =====  =====  =================  =======  ====  ====  =======
-Row               Limit  Worst  Worst at           Typical  Best  Unit  Status
-================  =====  =====  =================  =======  ====  ====  =======
-function_typical  <= 1   0.35   tt                 0.35     0.35  dB    met
-function          <= 3   2.76   ff, 85 C, 1.71 V   0.35     0.32  dB    met
-power_high        <= 38  20.4   tt                 20.37    20.4  mW    met
-settle_power_up   <= 1   1.72   ss, 85 C, 1.89 V   1.11     0.90  us    pending
-settle_range      <= 1   0.88   ss, 85 C, 1.89 V   0.66     0.47  us    met
-================  =====  =====  =================  =======  ====  ====  =======
+================  =====  =====  =================  =======  =====  ====  =======
+Row               Limit  Worst  Worst at           Typical  Best   Unit  Status
+================  =====  =====  =================  =======  =====  ====  =======
+function_typical  <= 1   0.62   tt                 0.62     0.62   dB    met
+function          <= 3   2.83   ff, -40 C, 1.71 V  0.62     0.21   dB    met
+power_high        <= 38  32.7   tt                 32.7     32.7   mW    met
+settle_power_up   <= 1   1.88   ss, 85 C, 1.71 V   1.43     1.04   us    pending
+settle_range      <= 1   1.08   ss, 85 C, 1.89 V   0.50     0.39   us    pending
+================  =====  =====  =================  =======  =====  ====  =======
 
-The typical gains in transient are 11.65 dB and 3.11 dB (run 4). The row
-settle_power_up misses at the typical point as well, and at every ss and tt
-point. Hot at ss the drain falls through its band, undershoots it by up to
-7.9 mV and returns to it at 1.72 us. The supply current at
-tt is 11.3 mA in the high range and 9.3 mA in the low range (run 7).
+The typical gains in transient are 11.38 dB and 2.76 dB (run 4). The row
+settle_power_up misses at every point, and settle_range at ss and 85 C
+only. The supply current at tt is 18.2 mA in the high range and 13.5 mA in
+the low range (run 7).
 
 4.5 Model rows
 --------------
@@ -328,8 +322,8 @@ and the transistors' gain from the same run. Typical is from run 9.
 ===============  ======  =====  =================  =======  =====  ====  ======
 Row              Limit   Worst  Worst at           Typical  Best   Unit  Status
 ===============  ======  =====  =================  =======  =====  ====  ======
-iip3_low         >= -5   -3.21  ss, -40 C, 1.71 V  -1.05    1.64   dBm   met
-model_agreement  <= 0.3  0.051  ff, 85 C, 1.71 V   0.017    0.012  dB    met
+iip3_low         >= -5   -1.99  ss, 85 C, 1.71 V   2.54     4.25   dBm   met
+model_agreement  <= 0.3  0.021  ff, 85 C, 1.71 V   0.015    0.009  dB    met
 ===============  ======  =====  =================  =======  =====  ====  ======
 
 4.6 Control drive
@@ -340,28 +334,27 @@ in both ranges twice, once with every control pin (trim0 to trim3 and
 low_gain) on an ideal source and once through 2 kohm from the same level.
 The row control_s11 holds S11 from 0.3 to 2 GHz at code 8 through 2 kohm in
 both ranges, and control_gain_shift the largest change of the 1 GHz gain
-between the two drives over the six cases. Both run at the 12 points of
-the other small-signal rows, from `signoff sim signoff/mirga.toml
-control_drive -j 2 --samples 0`. The typical point (1.8 V, 27 C) was not
-run, so the tt column spans the four tt points of that run.
+between the two drives over the six cases. Typical is from `signoff sim
+signoff/mirga.toml control_drive --corner tt --at vdd=1.8 --at temp=27
+--samples 0`.
 
-==================  ======  ======  =================  ================  ======  ====  =======
-Row                 Limit   Worst   Worst at           At tt             Best    Unit  Status
-==================  ======  ======  =================  ================  ======  ====  =======
-control_s11         <= -8   -9.89   ff, -40 C, 1.71 V  -11.37 to -12.00  -12.45  dB    met
-control_gain_shift  <= 0.1  0.215   ss, -40 C, 1.89 V  0.199 to 0.212    0.194   dB    pending
-==================  ======  ======  =================  ================  ======  ====  =======
+==================  ======  ======  =================  =======  =======  ====  ======
+Row                 Limit   Worst   Worst at           Typical  Best     Unit  Status
+==================  ======  ======  =================  =======  =======  ====  ======
+control_s11         <= -8   -9.92   ss, 85 C, 1.71 V   -11.79   -11.80   dB    met
+control_gain_shift  <= 0.1  0.0001  ff, 85 C, 1.89 V   0.0001   0.00006  dB    met
+==================  ======  ======  =================  =======  =======  ====  ======
 
-The largest shift is at code 15 in the low range at every point, where the
-gain falls by 0.19 to 0.215 dB. In a run that drove one group at a time at
-the worst point, trim0 to trim3 gave 0.196 dB of it and low_gain 0.019 dB.
-The switch gates of the trim array have no decoupling of their own, so
-through 2 kohm they follow the signal in part. The worst S11 of a case
-falls by up to 3.6 dB where the match is deepest (high range at code 8 at
-ss) and rises by 0.15 dB at most.
+The line filters inside the core (a res_high_po strip and 5.4 pF on each
+control line) hold the switch gates still at RF, so the drive resistance
+no longer moves the gain. The first design, without them, moved it by up to
+0.215 dB.
 
 5 Trim procedure
 ================
+
+The figures of this section come from runs of the first design and were
+not yet repeated on the second design.
 
 Each part is trimmed once at 27 C and 1.8 V with a network analyser, and
 the codes are then held over supply and temperature. The program is
@@ -453,28 +446,32 @@ the last whole signoff run.
 ======================================  ================  ===============
 Group                                   ff, 85 C, 1.71 V  tt, 27 C, 1.8 V
 ======================================  ================  ===============
-M1a and M1b                             1.32              0.90
-Trim array with its switches and holds  0.49              0.34
-Follower and sink                       0.34              0.17
-RL                                      0.12              0.07
-The rest                                0.17              0.11
-Total F - 1                             2.45              1.60
-NF at 1 GHz                             5.38 dB           4.16 dB
-NF worst over 0.3 to 2 GHz              5.87 dB           4.64 dB
+M1a and M1b                             0.57              0.40
+Trim arrays with switches and holds     0.33              0.24
+Follower and sink                       0.20              0.10
+Bleed                                   0.12              0.07
+RL                                      0.05              0.03
+The rest                                0.15              0.11
+Total F - 1                             1.44              0.96
+NF at 1 GHz                             3.87 dB           2.92 dB
+NF worst over 0.3 to 2 GHz              4.73 dB           3.69 dB
 ======================================  ================  ===============
 
 The rest covers the cascodes, the range switches, Rgb, Rlow, the
 follower's gate resistor, the coil losses and the bias block. The groups
-add up to within 1 % of the total. M1a and M1b give over half of F - 1 at
-both points, and more M1 current is the one lever found so far (section
-11).
+add up to within 1 % of the total. M1a and M1b give about 40 % of F - 1 at
+both points. The first design, with M1 at 4.8 mA and the feedback trim
+alone, read 2.45 in all at ff (M1 1.32) and 5.87 dB at worst.
 
 .. figure:: plots/noise_figure.png
 
-   Noise figure of the high range at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), noise bench from `make plots` on the extracted core, with the model dashed.
+   Noise figure of the high range at code 8 at ss (1.71 V, -40 C), tt and ff (1.89 V, 85 C), noise bench from `make plots` on the extracted core of the first design, with the model dashed. Not yet redrawn for the second design.
 
 7 Model
 =======
+
+The figures of this section come from runs of the first design and were
+not yet repeated on the second design.
 
 The model (mirga/model.py) is the small-signal network of the front end,
 solved by nodal analysis at each frequency. Its nodes are the pin, the
@@ -557,6 +554,9 @@ signoff run model_agreement read 1.29 to 1.59 dB with the fault, at all
 8 Linearity
 ===========
 
+The figures of this section come from runs of the first design and were
+not yet repeated on the second design.
+
 The specification takes the low-range IIP3 at 1 GHz from the model, and
 the row iip3_low holds it at -5 dBm or more. The model takes the IIP3 at
 code 8 from a Volterra series of two weak nonlinearities in its network.
@@ -615,35 +615,31 @@ table gives the least K of each case and the frequency where it falls, at
 tt (run 3) and at the worst point of the last whole signoff run (run 6),
 both on the extracted core.
 
-==============  =======  ========  =====================  ========
-Case            K at tt  Where     K at ss, 85 C, 1.89 V  Where
-==============  =======  ========  =====================  ========
-High range, 0   27.15    1.50 GHz  23.75                  1.41 GHz
-High range, 15  7.99     3.35 GHz  6.28                   2.99 GHz
-Low range, 0    23.68    2.00 GHz  20.19                  1.88 GHz
-Low range, 15   20.68    3.35 GHz  16.89                  2.99 GHz
-==============  =======  ========  =====================  ========
-
-The worst figure is 6.28 in the high range at code 15 near 3 GHz, at ss,
-85 C and 1.89 V, and K stays between 6.28 and 11.82 over the CI points. The
-bench also prints the Edwards-Sinsky mu, which stays above 1 (1.013 at tt
-and 1.017 at the worst point, both at 10 MHz). The frequencies are points of
-a grid of 40 a decade.
+The least K over all four cases is 9.87 at tt (run 3) and 8.03 at ss,
+85 C and 1.89 V (run 6), both in the high range at code 0, and K stays
+between 8.03 and 14.20 over the CI points. The bench also prints the
+Edwards-Sinsky mu, which stays above 1 (1.010 at tt and 1.012 at the worst
+point). The first design's case table, with the frequency of each least K,
+was not repeated.
 
 10 Layout
 =========
 
-The core is 557.4 x 316.3 um. It is drawn by a gdstk script, and Magic's
-generators draw the kit's devices. The LNA takes the west side. Its gate
-MIMs (Cin, Cfg and the bypasses of vgate, vcas and the M2b gate) fill a
-6 x 6 grid, the M1 row sits above the west end of the grid with M2 over it,
-and Cfd runs along the north edge, 42 MIM units in all. East of the LNA,
-across a routing channel, the trim array sits level with the LNA's feedback
-pins, with its 19 middle columns in common centroid and a dummy at each
-end. Cvcm is placed below the array. The buffer takes the east side, its 21
-MIM units in a 7 x 3 grid with the follower, the sink and the gate resistor
-in a column east of it. vss and vdd run as met3 straps along the south and
-north edges.
+The core is 543.0 x 279.4 um. It is drawn by a gdstk script, and Magic's
+generators draw the kit's devices. The LNA takes the west side with its 47
+MIM units in seven columns, the 840 um M1 row (170 fingers with a dummy at
+each end) with M2 over it, the bleed and RL at the drain band, and the
+switches and bias resistors at its east end. East of it, across a routing
+channel, the trim arrays sit on the south vss strap, their feedback and
+shunt units in one common-centroid row with a dummy at each end and their
+32 MIM units around it. The buffer, with its 21 MIM units in a 7 x 3 grid
+and the 600 um follower east of them, sits over the trim arrays, and Cvcm
+beside them. A vss mesh ties every ring on all its sides and joins the
+rings and the bypass plates to the core's vss strap. `make layout` prints
+the resistance of the worst path from each ring and plate to the vss pin,
+figured from the drawn metal, and tests/test_ground.py holds it under
+1 ohm. The worst is 0.90 ohm, from the M2b gate pull-down's ring in the
+LNA.
 
 .. figure:: layout.png
 
@@ -651,21 +647,20 @@ north edges.
 
 The table below gives the state of the drawn core as the last whole
 `signoff run signoff/core.toml` recorded it, which ended SIGNOFF PASS.
-These checks were not run again for this datasheet.
 
 ===============  ======================================================
 Check            Result
 ===============  ======================================================
 DRC              zero errors in KLayout and in Magic
-LVS              netgen match, 113 devices and 15 ports
+LVS              netgen match, 192 devices and 16 ports
 Extraction       Magic, capacitance only, used by the rows of section 4
-s11_high (core)  -11.82 dB at worst, against -8 dB
+s11_high (core)  -9.92 dB at worst, against -8 dB
 Planted fault    trim_unit_wrong_bit, caught by LVS
 ===============  ======================================================
 
-The planted fault trim_unit_wrong_bit draws the west unit of bit 1 on the
-bit 2 line, a slip in the common-centroid order, and the core configuration
-requires LVS to fail on it.
+The planted fault trim_unit_wrong_bit draws the west pair of bit 1 on the
+bit 2 lines, a slip in the common-centroid order, and the core
+configuration requires LVS to fail on it.
 
 11 Open items and limits of the figures
 =======================================
@@ -673,50 +668,43 @@ requires LVS to fail on it.
 The rows and parts below stand in signoff/pending, with the best figure of
 each row that has one.
 
-==================  =============================================================================================
-Item                State
-==================  =============================================================================================
-nf_high             5.87 dB at ff, 85 C, 1.71 V (5.14 dB at tt, 85 C), three attempts recorded
-s11_trimmed         -7.70 dB at ff, 85 C, 1.71 V, high range at code 3, three attempts recorded
-flatness_trimmed    2.09 dB at ff, -40 C, 1.71 V, high range at code 3
-nf_trimmed          5.30 dB at ss, 85 C, 1.71 V, high range at code 10
-settle_power_up     1.72 us at ss, 85 C, 1.89 V (1.41 us at ss, -40 C, 1.71 V, 1.11 us at tt), four attempts recorded
-control_gain_shift  0.215 dB at ss, -40 C, 1.89 V, low range at code 15
-well-junction       the follower's p-well to deep n-well junction, left out by extraction, with its own check
-==================  =============================================================================================
+===============  ==========================================================================
+Item             State
+===============  ==========================================================================
+settle_power_up  1.88 us at ss, 85 C, 1.71 V (1.43 us at tt), five attempts recorded
+settle_range     1.08 us at ss, 85 C, 1.89 V (0.50 us at tt), one attempt recorded
+well-junction    the follower's p-well to deep n-well junction, left out by extraction
+===============  ==========================================================================
 
-The well junction is about 0.1 pF on the follower source, and Magic leaves
-it out of the extracted netlist, so no figure of this datasheet includes it.
-`make well-junction` adds 0.1 pF there at ss, -40 C, 1.71 V and ff, 85 C,
-1.71 V, and the gain moves by 0.002 dB at most, the flatness by 0.015 dB
-and S11 by 0.01 dB.
-Two stretch rows miss and gate nothing, s11_low_stretch at -8.96 dB and
-nf_high_stretch at 5.87 dB.
+The well junction is about 0.1 pF on the first design's follower source,
+and Magic leaves it out of the extracted netlist, so no figure of this
+datasheet includes it. `make well-junction` adds 0.1 pF there at ss,
+-40 C, 1.71 V and ff, 85 C, 1.71 V, and the gain moves by 0.002 dB at most,
+the flatness by 0.009 dB and S11 by 0.016 dB. Three stretch rows miss and
+gate nothing: s11_high_stretch at -9.92 dB, s11_low_stretch at -9.97 dB
+and nf_high_stretch at 4.73 dB.
 
-The second design, which answers nf_high, flatness_trimmed and nf_trimmed
-on its schematic, is described in *MIRGA design review record* (sections 6
-and 7). It is a schematic with estimated loads, run by `make second`, and
-it is not drawn. No figure of this datasheet comes from it.
+Sections 5, 7 and 8 and the curves of sections 4 and 6 still give the
+figures of the first design, from runs that were not repeated on the
+second design. They stand in signoff/pending as datasheet-first-design.
 
 Five runs stay outside CI as make targets, and their results are recorded
 in *MIRGA crossed corners and large signals*. `make crossing` runs the
-sparam, noise, tran and trim benches at the four crossed corners, where the
-same three rows miss as in CI. `make large-signal` runs the tran bench with
-a -20 dBm tone where the headroom is least, `make two-tone` runs the
-two-tone sweep of section 8, and `make package` and `make well-junction`
-run the package and the well junction.
+sparam, noise, tran and trim benches at the four crossed corners, `make
+large-signal` runs the tran bench with a -20 dBm tone where the headroom
+is least, `make two-tone` runs the two-tone sweep of section 8, and `make
+package` and `make well-junction` run the package and the well junction.
+The large-signal and two-tone runs were not repeated on the second design.
 
-Every row holds with Ls of 0.35 nH as the whole source return, bond wire
+Every row holds with Ls of 0.45 nH as the whole source return, bond wire
 included, and with no pad capacitance at rf_in. The top cell has the
 parameters pad_capacitance and src_bond_inductance for a package, both 0
 by default. `make package` sets 0.3 pF at rf_in and 0.5 nH more in the
 source return, at ss, -40 C, 1.71 V and ff, 85 C, 1.71 V. The high-range
-S11 then rises to -6.69 dB at 2 GHz at ss and code 8 and to -6.88 to
--7.26 dB at the trimmed codes, so s11_high and s11_trimmed would miss, and
-the bond costs 0.35 to 0.51 dB of high-range gain before trim. The noise
-figure falls by 0.2 dB at most, and the low-range S11 stays between -8.68
-and -9.79 dB. A package of that size needs the input network taken up
-again.
+S11 then rises to -5.43 dB at ss and code 8, the gain falls by 1.4 to
+1.8 dB, the flatness reaches 2.8 dB and the noise figure 5.48 dB at ff and
+code 8, while the low-range S11 stays below -10 dB. A package of that size
+needs Ls reduced by the bond and the pad taken into the input match.
 
 The figures do not include the inductance or resistance of the core's
 wiring, because the extraction is capacitance only. The coils are an

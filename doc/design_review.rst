@@ -349,9 +349,11 @@ The drawn and extracted first design was reviewed against the
 specification at the codes that the trim picks, and its ground return,
 settling reference, pass device, package and well junction were worked
 through. The table lists each case with the run that covers it. "Second
-design" figures come from `make second`, the schematic of spice/second with
-estimated plate and wire loads at every corner and row point without
-mismatch. They are not extracted figures.
+design" figures in sections 6 to 8 come from the second design's schematic
+with estimated plate and wire loads, run at every corner and row point
+without mismatch before it was drawn (a make target that has gone since the
+design became the product). They are not extracted figures. Section 9
+gives each case on the drawn and extracted second design.
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +372,7 @@ mismatch. They are not extracted figures.
        trim, a PMOS bleed under a larger RL and a wider follower.
      - nf_high in CI, pending at 5.87 dB on the drawn first design. The
        second design reads 4.77 dB at worst (ff, 85 C, 1.71 V) and 3.73 dB
-       at tt, 27 C, 1.8 V in `make second`.
+       at tt, 27 C, 1.8 V in the schematic run.
    * - W2
      - A slow part trims to code 10, where NF is 5.30 dB at ss, 85 C,
        1.71 V. Code 8 passes there only because it is not the part's code.
@@ -399,20 +401,20 @@ mismatch. They are not extracted figures.
      - Not built. It comes with the redraw of the second design, and the
        pending list holds it as ground-mesh.
    * - W6
-     - In the high range at ss, -40 C, 1.71 V the M2b gate pass has |Vgs|
-       of 1.026 V against |Vth| of 1.090 V with its body at vdd, so gate_b
+     - In the high range at ss, -40 C, 1.71 V the M2b gate pass has Vsg
+       of 1.026 V against the threshold magnitude of 1.090 V with its body at vdd, so gate_b
        hangs on about 5 kohm.
      - minor
      - The second design puts the pass in its own n-well tied to vcas.
-     - Operating point of the second design at ss, -40 C, 1.71 V: |Vgs|
-       1.103 V against |Vth| 0.985 V, 2.2 mS (about 470 ohm). At ss, 85 C,
+     - Operating point of the second design at ss, -40 C, 1.71 V: Vsg
+       1.103 V against the threshold magnitude 0.985 V, 2.2 mS (about 470 ohm). At ss, 85 C,
        1.71 V it is 6.3 mS.
    * - W8
      - Thin margins on the first design: gain_high_trimmed 0.08 dB,
        step_trimmed 0.05 dB, function 0.24 dB, flatness_high 0.28 dB.
      - minor
      - Size the second design for 0.25 dB or more inside each window.
-     - The second design in `make second`: gain_high_trimmed 11.37 to
+     - The second design in the schematic run: gain_high_trimmed 11.37 to
        12.52 dB (0.37 dB margin), step_trimmed 8.89 to 9.08 dB (0.39 dB),
        function 2.59 dB (0.41 dB), flatness_high 1.17 dB (0.33 dB).
 
@@ -421,7 +423,7 @@ mismatch. They are not extracted figures.
 
 The review of the second design (F1 to F4 of the plan's review) asked for
 runs before the arrays are drawn. The second design was built as a
-schematic in spice/second and run with `make second`, plus single sparam
+schematic with estimated loads and run at every corner, plus single sparam
 runs at codes 0 and 15. The table gives each answer. F1 and F3 are still
 open on the schematic, so the arrays are not drawn.
 
@@ -536,7 +538,7 @@ gives each case with its answer on the built schematic.
        at 0.45 to 0.56 V over the corners, which leaves the switches more
        than 1.2 V of gate drive.
      - Operating points of the second design at tt, ss (85 C, 1.71 V) and
-       ff (-40 C, 1.89 V), and the trim steps of `make second`.
+       ff (-40 C, 1.89 V), and the trim steps of the schematic run.
    * - G2
      - A resistive pull-up on the bleed's gate would stay connected in the
        high range and rob the bleed of 11 to 54 % of its current.
@@ -551,7 +553,7 @@ gives each case with its answer on the built schematic.
        5.0 and 10 pF.
      - serious
      - 3.6 pF (two MIM units) with 20 kohm.
-     - settle_range of the tran bench in `make second`: 0.38 to 0.99 us,
+     - settle_range of the tran bench in the schematic run: 0.38 to 0.99 us,
        0.99 us at ss, 85 C, 1.89 V, over the 0.9 us aimed at. Open.
    * - G4
      - S11 at ss, code 8 is within 0.1 dB of -8 dB. The plan's corner
@@ -561,7 +563,7 @@ gives each case with its answer on the built schematic.
      - The built schematic has the mirror, and its figures come from it.
        Trade the gain that ff gains back against a lower feedback base
        until S11 at ss, code 8 reaches -9 dB.
-     - s11_high of `make second`: -8.07 dB at ss, 85 C, 1.71 V. Open, as
+     - s11_high of the schematic run: -8.07 dB at ss, 85 C, 1.71 V. Open, as
        F3.
    * - G5
      - The 3 um diode finger against the bleed's 5 um fingers and their
@@ -580,7 +582,7 @@ gives each case with its answer on the built schematic.
      - minor
      - The sizes are tuned on the kit's model, not on the plan's figures.
        The drawn first core already draws 1 um strips by hand.
-     - The trim rows of `make second`.
+     - The trim rows of the schematic run.
 
 The reviewer found these parts sound: about 28.8 mW at tt; the bleed's
 noise at 6 to 7.5 % of M1's drain noise, 0.1 to 0.2 dB of NF; 0.106 pF
@@ -588,3 +590,93 @@ more on the drain, about 0.03 dB at 2 GHz; the lowest drain at 0.87 V
 (0.74 V at 3 sigma); 0.45 V across the bleed at ff, -40 C, 1.89 V against
 a saturation voltage of 0.24 V; and 1.2 to 14 uA left in the bleed in the
 low range.
+
+9 The cases on the drawn second design
+======================================
+
+The second design was drawn, extracted and signed off. signoff/core.toml
+ends SIGNOFF PASS, and the whole `signoff run signoff/mirga.toml` ends
+SIGNOFF OPEN with the two settling rows pending. The table gives the state
+of each case, with its figure from that run unless it names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - ID
+     - State on the extracted core
+     - Covered by
+   * - W1
+     - nf_high 4.73 dB at worst (ff, 85 C, 1.71 V), 3.69 dB at tt. Met.
+     - nf_high in CI
+   * - W2
+     - NF at the picked codes 4.24 dB at worst. Met.
+     - nf_trimmed in CI
+   * - W3
+     - Flatness at the picked codes 1.24 dB at worst, S11 -10.38 dB. Met.
+     - flatness_trimmed and s11_trimmed in CI
+   * - W4
+     - A vss mesh with ties on every side of the rings. The worst path from
+       a ring to the core's vss pin is 0.90 ohm, figured from the drawn
+       metal. Closed.
+     - `make layout` prints it, tests/test_ground.py holds it under 1 ohm
+   * - W5
+     - Both settling times are taken against the operating point of each
+       range. settle_power_up reads 1.88 us and settle_range 1.08 us at
+       worst. Open.
+     - settle_power_up and settle_range in CI, both pending
+   * - W6
+     - The pass sits in its own n-well tied to vcas. Closed.
+     - Operating points of section 6
+   * - W7
+     - With 0.3 pF at rf_in and 0.5 nH more in the source return, the high
+       range's S11 reaches -5.43 dB and the gain falls by 1.4 to 1.8 dB.
+       The datasheet states the bonding that the rows hold with. Open for
+       a package.
+     - `make package`, doc/crossing.md section 4
+   * - W8
+     - Margins: gain_high_trimmed 0.28 dB, step_trimmed 0.20 dB, function
+       0.17 dB, flatness_high 0.09 dB, trim covers 0.40 and 0.18 dB. Thin.
+     - The rows in CI
+   * - W9
+     - The well junction's own check moves no figure by more than 0.016 dB
+       at 0.1 pF, and the pending row has its 'tool:' reason. The junction
+       of the wider follower was not measured.
+     - `make well-junction`, doc/crossing.md section 5
+   * - F1
+     - nf_high 4.73 dB, 0.27 dB inside the limit, against the 0.3 dB asked.
+       The budget at ff, 85 C, 1.71 V reads F - 1 of 1.44: M1 0.57, trim
+       arrays 0.33, follower and sink 0.20, bleed 0.12, RL 0.05, the rest
+       0.15.
+     - The noise bench's budget
+   * - F2
+     - trim_cover_high 0.40 dB at ff and 1.29 dB at ss. Closed.
+     - trim_cover_high in CI
+   * - F3
+     - s11_high -9.92 dB, s11_low -9.97 dB at code 8, -10.38 dB at the
+       picked codes. Met, with -10 dB missed by under 0.1 dB.
+     - s11_high, s11_low and s11_trimmed in CI
+   * - F4
+     - With every control pin driven through 2 kohm, S11 reads -9.92 dB and
+       the gain moves by 0.0001 dB at most. Closed.
+     - control_s11 and control_gain_shift in CI
+   * - D1
+     - The drain's operating point is 0.89 V at ss, 85 C, 1.71 V, the
+       lowest over the CI points in the tran bench. Closed.
+     - The tran bench
+   * - D2, D3, D6
+     - Flatness at code 8 is 1.41 dB at worst and 1.24 dB at the picked
+       codes. Codes 0 and 15 were not judged on the extracted core.
+     - flatness_high and flatness_trimmed in CI
+   * - D4
+     - step_trimmed 8.93 to 9.30 dB, with the range shunt. Closed.
+     - step_trimmed in CI
+   * - D5
+     - The trim picks codes 6 (tt), 10 (ss) and 1 (ff) in the high range.
+       Accepted.
+     - trim bench
+   * - G1 to G6
+     - G2 to G5 are built as section 8 gives. G3's settling is open with
+       W5. G6: the trim strips of 1 um are drawn by hand and match in LVS.
+     - As in section 8
+

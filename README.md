@@ -55,93 +55,91 @@ tt.
 
 | Row | Limit | Worst | Where | Spread over the points | Status |
 |---|---|---|---|---|---|
-| gain_high_trimmed | 11 to 13 dB | 11.08 dB | ff, 85 C, 1.71 V | 11.08 to 12.60 dB | met |
-| gain_high_trimmed_mismatch | 11 to 13 dB | 11.27 dB | tt, -40 C, 1.71 V, sample 4 | 11.27 to 12.58 dB | met |
-| step_trimmed | 8.5 to 9.5 dB | 9.45 dB | ff, -40 C, 1.89 V | 8.75 to 9.45 dB | met |
-| step_trimmed_mismatch | 8.5 to 9.5 dB | 8.78 dB | tt, 85 C, 1.71 V, sample 8 | 8.78 to 9.17 dB | met |
-| trim_cover_high | at least 0 dB | 1.15 dB | ff, 27 C, 1.8 V | 1.15 to 2.48 dB | met |
-| trim_cover_low | at least 0 dB | 0.67 dB | ss, 27 C, 1.8 V | 0.67 to 1.83 dB | met |
-| gain_high_pretrim (reported) | none | | | 9.25 to 13.21 dB | reported |
-| flatness_high | at most 1.5 dB | 1.22 dB | ff, 85 C, 1.71 V | 0.58 to 1.22 dB | met |
-| s11_high | at most -8 dB | -11.82 dB | ss, -40 C, 1.71 V | -15.46 to -11.82 dB | met |
-| s11_low | at most -8 dB | -8.96 dB | ss, -40 C, 1.71 V | -10.50 to -8.96 dB | met |
-| s11_high_stretch | at most -10 dB | -11.82 dB | ss, -40 C, 1.71 V | | met |
-| s11_low_stretch | at most -10 dB | -8.96 dB | ss, -40 C, 1.71 V | | missed (stretch) |
-| nf_high | at most 5 dB | 5.87 dB | ff, 85 C, 1.71 V | 3.91 to 5.87 dB | pending |
-| nf_high_stretch | at most 4 dB | 5.87 dB | ff, 85 C, 1.71 V | | missed (stretch) |
-| stability_k | at least 1 | 6.28 | ss, 85 C, 1.89 V | 6.28 to 11.82 | met |
-| function_typical | at most 1 dB | 0.35 dB | tt | | met |
-| function | at most 3 dB | 2.76 dB | ff, 85 C, 1.71 V | 0.32 to 2.76 dB | met |
-| power_high | at most 38 mW | 20.4 mW | tt | | met |
-| iip3_low (model) | at least -5 dBm | -3.21 dBm | ss, -40 C, 1.71 V | -3.21 to 1.64 dBm | met |
-| model_agreement (model) | at most 0.3 dB | 0.051 dB | ff, 85 C, 1.71 V | 0.012 to 0.051 dB | met |
-| s11_trimmed (project) | at most -8 dB | -7.70 dB | ff, 85 C, 1.71 V | -10.50 to -7.70 dB | pending |
-| flatness_trimmed (project) | at most 1.5 dB | 2.09 dB | ff, -40 C, 1.71 V | 0.60 to 2.09 dB | pending |
-| nf_trimmed (project) | at most 5 dB | 5.30 dB | ss, 85 C, 1.71 V | 3.46 to 5.30 dB | pending |
+| gain_high_trimmed | 11 to 13 dB | 11.28 dB | ss, -40 C, 1.71 V | 11.28 to 12.37 dB | met |
+| gain_high_trimmed_mismatch | 11 to 13 dB | 11.46 dB | tt, -40 C, 1.71 V, sample 6 | 11.46 to 12.48 dB | met |
+| step_trimmed | 8.5 to 9.5 dB | 9.30 dB | ff, 85 C, 1.89 V | 8.93 to 9.30 dB | met |
+| step_trimmed_mismatch | 8.5 to 9.5 dB | 8.85 dB | tt, -40 C, 1.71 V, sample 7 | 8.85 to 9.01 dB | met |
+| trim_cover_high | at least 0 dB | 0.40 dB | ff, 27 C, 1.8 V | 0.40 to 1.84 dB | met |
+| trim_cover_low | at least 0 dB | 0.18 dB | ff, 27 C, 1.8 V | 0.18 to 1.71 dB | met |
+| gain_high_pretrim (reported) | none | | | 9.18 to 12.89 dB | reported |
+| flatness_high | at most 1.5 dB | 1.41 dB | ss, 85 C, 1.89 V | 0.54 to 1.41 dB | met |
+| s11_high | at most -8 dB | -9.92 dB | ss, 85 C, 1.71 V | -11.86 to -9.92 dB | met |
+| s11_low | at most -8 dB | -9.97 dB | ff, 85 C, 1.71 V | -13.11 to -9.97 dB | met |
+| s11_high_stretch | at most -10 dB | -9.92 dB | ss, 85 C, 1.71 V | | missed (stretch) |
+| s11_low_stretch | at most -10 dB | -9.97 dB | ff, 85 C, 1.71 V | | missed (stretch) |
+| nf_high | at most 5 dB | 4.73 dB | ff, 85 C, 1.71 V | 3.06 to 4.73 dB | met |
+| nf_high_stretch | at most 4 dB | 4.73 dB | ff, 85 C, 1.71 V | | missed (stretch) |
+| stability_k | at least 1 | 8.03 | ss, 85 C, 1.89 V | 8.03 to 14.20 | met |
+| function_typical | at most 1 dB | 0.62 dB | tt | | met |
+| function | at most 3 dB | 2.83 dB | ff, -40 C, 1.71 V | 0.21 to 2.83 dB | met |
+| power_high | at most 38 mW | 32.7 mW | tt | | met |
+| iip3_low (model) | at least -5 dBm | -1.99 dBm | ss, 85 C, 1.71 V | -1.99 to 4.25 dBm | met |
+| model_agreement (model) | at most 0.3 dB | 0.021 dB | ff, 85 C, 1.71 V | 0.009 to 0.021 dB | met |
+| s11_trimmed (project) | at most -8 dB | -10.38 dB | ss, 85 C, 1.71 V | -11.33 to -10.38 dB | met |
+| flatness_trimmed (project) | at most 1.5 dB | 1.24 dB | ss, 85 C, 1.89 V | 0.92 to 1.24 dB | met |
+| nf_trimmed (project) | at most 5 dB | 4.24 dB | ff, 85 C, 1.71 V | 2.93 to 4.24 dB | met |
 | resistor_noise (project) | 0.9 to 1.1 | 1.000 | tt | | met |
-| settle_power_up (project) | at most 1 us | 1.72 us | ss, 85 C, 1.89 V | 0.90 to 1.72 us | pending |
-| settle_range (project) | at most 1 us | 0.88 us | ss, 85 C, 1.89 V | 0.47 to 0.88 us | met |
-| control_s11 (project) | at most -8 dB | -9.89 dB | ff, -40 C, 1.71 V | -12.45 to -9.89 dB | met |
-| control_gain_shift (project) | at most 0.1 dB | 0.215 dB | ss, -40 C, 1.89 V | 0.194 to 0.215 dB | pending |
+| settle_power_up (project) | at most 1 us | 1.88 us | ss, 85 C, 1.71 V | 1.04 to 1.88 us | pending |
+| settle_range (project) | at most 1 us | 1.08 us | ss, 85 C, 1.89 V | 0.39 to 1.08 us | pending |
+| control_s11 (project) | at most -8 dB | -9.92 dB | ss, 85 C, 1.71 V | -11.80 to -9.92 dB | met |
+| control_gain_shift (project) | at most 0.1 dB | 0.0001 dB | ff, 85 C, 1.89 V | 0.00006 to 0.0001 dB | met |
 
-The two settling rows and the two control rows come from `signoff sim
-signoff/mirga.toml tran -j 2 --samples 0` and `signoff sim
-signoff/mirga.toml control_drive -j 2 --samples 0` over every point, run
-after the settling bench began to time the drain against its operating
-point and the control drive bench was added. They were not yet part of a
-whole run. The control rows drive the control pins through 2 kohm, as a
-host's logic would.
+The control rows drive the control pins through 2 kohm, as a host's logic
+would, and the settling rows time the drain into a 5 mV band around each
+range's operating point.
 
 The run ends SIGNOFF OPEN while every miss stands in `signoff/pending`,
 which also lists the junction that extraction leaves out. The datasheet,
 doc/datasheet.rst, gives every row with its typical figure, the trim
 procedure, the model and its agreement with the transistors, and the main
 curves. The noise bench also prints the noise budget at 1 GHz in units of
-F - 1. At ff, 85 C and 1.71 V it reads 2.45 in all: M1 1.32, the trim
-array 0.49, follower and sink 0.34, RL 0.12 and the rest 0.17.
+F - 1. At ff, 85 C and 1.71 V it reads 1.44 in all: M1 0.57, the trim
+arrays 0.33, follower and sink 0.20, the bleed 0.12, RL 0.05 and the rest
+0.15.
 
 The model (mirga/model.py) is the small-signal network of the front end
 with the second- and third-order terms of M1 and the follower. The bench
 `model` fits it at each point from the core's three-port S-parameters at
 codes 0 and 15, a DC sweep of vgate, steps of vsink and the core's output
 noise, all at the pins of the extracted core. Its high-range gain agrees
-with the transistors within 0.051 dB at every code, and its low-range
-IIP3 is -3.21 dBm at worst, where the transistor two-tone sweep reads
--3.42 dBm. The production trim (mirga/trim.py) reads a network analyser's
-Touchstone file at 50 ohm, renormalises it to 50 and 100 ohm, and picks
-each range's code from the measurement at code 8 and the model's gain per
-code, with at most two confirming measurements a range.
+with the transistors within 0.021 dB at every code, and its low-range
+IIP3 is -1.99 dBm at worst. The transistor two-tone sweep (`make
+two-tone`) was not run again on the second design. The production trim
+(mirga/trim.py) reads a network analyser's Touchstone file at 50 ohm,
+renormalises it to 50 and 100 ohm, and picks each range's code from the
+measurement at code 8 and the model's gain per code, with at most two
+confirming measurements a range.
 
 Two circuit faults are planted (tests/faults/). gate_coil_unit_slip types
-Lg as 25 nH, and the run requires it to fail s11_high. trim_bus_order
+Lg as 28 nH, and the run requires it to fail s11_high. trim_bus_order
 crosses trim2 and trim3 in the top cell, which the model's fit at codes 0
 and 15 cannot see, and the run requires it to fail model_agreement.
 
 The drawn core has its own configuration, signoff/core.toml, which ends
 SIGNOFF PASS. It requires zero DRC errors in KLayout and Magic, an LVS
-match in netgen (113 devices and 15 ports), and the locked row s11_high on
-the extracted core, which reads -11.82 dB at worst. Its planted fault
-trim_unit_wrong_bit draws one unit of bit 1 on the bit 2 line, and LVS
-must catch it.
+match in netgen (192 devices and 16 ports), and the locked row s11_high on
+the extracted core. Its planted fault trim_unit_wrong_bit draws the west
+pair of bit 1 on the bit 2 lines, and LVS must catch it.
 
-The second design lives beside the first as schematics in spice/second,
-with estimated plate and wire loads, and `make second` runs it at every
-corner and row point (benches/second.toml, outside CI). It doubles M1's
-current at 840 um, trims the feedback and a drain shunt on the same bits,
-filters the control lines inside the core, and adds a PMOS bleed under a
-larger RL so that the top code keeps its reach. On the schematic its
-nf_high reads 4.77 dB at worst, and the picked codes read at most 4.36 dB,
-0.86 dB of flatness and -8.64 dB of S11. It is not drawn, because two of
-the cases in doc/design_review.rst (sections 6 and 7) are still open on it.
-The crossing, large-signal, two-tone, package and well junction runs are
-make targets outside CI, and their results are in doc/crossing.md.
+This is the second design of MIRGA. The first design, a feedback trim by
+Rf alone with M1 at 4.8 mA, missed nf_high at 5.87 dB, and its review,
+the answers to it and the redraw are recorded in doc/design_review.rst
+(sections 6 to 8), doc/attempts/ and doc/failures.md. The crossing,
+large-signal, two-tone, package and well junction runs are make targets
+outside CI, and their results are in doc/crossing.md, where the runs not
+repeated on the second design say so.
 
 ## 3 Layout
 
-The core is 557 x 316 um. The LNA takes the west side with its 42 MIM
-units, the trim array sits in the channel level with the LNA's feedback
-pins, and the buffer with its 21 MIM units takes the east side. The plot
-below was drawn by `make plots` from the GDS that `make layout` writes.
+The core is 543 x 279 um. The LNA takes the west side with its 47 MIM
+units and the 840 um M1 row. East of it, across a routing channel, the trim
+arrays sit on the south vss strap with their 32 MIM units, the buffer with
+its 21 MIM units sits over them, and Cvcm beside them. A vss mesh joins
+every ring and bypass plate to the core's vss pin. `make layout` prints
+the resistance of the worst path, figured from the drawn metal, and
+tests/test_ground.py holds it under 1 ohm (0.90 ohm, from a switch ring of
+the LNA). The plot below was drawn by `make plots` from the GDS that `make
+layout` writes.
 
 ![mirga_core layout](doc/layout.png)
 
@@ -182,8 +180,8 @@ The table below lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| spice/lna.spice | cascode LNA with feedback DC blocks, Rlow and the range switch |
-| spice/trim_array.spice | 4-bit binary res_high_po array with its switches and hold resistors |
+| spice/lna.spice | cascode LNA with the bleed, feedback DC blocks, Rlow, the range shunt, the range switch and the range line filter |
+| spice/trim_array.spice | 4-bit binary feedback and drain-shunt res_high_po arrays with their switches, holds, shunt bypass and trim line filters |
 | spice/buffer.spice | source follower, sink and MIM coupling |
 | spice/core.spice | mirga_core, the drawn cell |
 | spice/bias.spice | mirga_bias, the cascode mirror and bias levels, with estimated wire loads |

@@ -12,55 +12,41 @@ and 1.8 V and then holds the codes at the point. The first two points reuse
 the CI corners ss and ff, and the other two are the corners of
 benches/crossing.toml.
 
-The figures below come from `make crossing`, run once on the extracted core
-with the bias schematic, without mismatch samples. A row that misses here
-is one that also misses in CI and stands in signoff/pending.
+The figures below come from `make crossing`, run once on the extracted
+second-design core with the bias schematic, without mismatch samples.
 
 | Figure | ss, -40 C, 1.71 V | ff, 85 C, 1.71 V | ss, low R and C, 27 C, 1.8 V | ff, high R and C, 27 C, 1.8 V |
 |---|---|---|---|---|
-| Gain before trim, high range | 11.91 dB | 9.25 dB | 10.30 dB | 11.82 dB |
-| Gain before trim, low range | 3.34 dB | 0.65 dB | 1.26 dB | 3.86 dB |
-| flatness_high | 0.98 dB | 1.22 dB | 0.75 dB | 1.04 dB |
-| s11_high | -11.82 dB | -12.84 dB | -13.84 dB | -12.51 dB |
-| s11_low | -8.96 dB | -9.58 dB | -9.95 dB | -9.64 dB |
-| nf_high | 4.01 dB | 5.87 dB (pending) | 5.12 dB (pending) | 4.50 dB |
-| function (tran) | 0.32 dB | 2.76 dB | 1.75 dB | 0.86 dB |
-| settle_power_up | 1.41 us (pending) | 0.93 us | 0.94 us | 1.29 us (pending) |
-| settle_range | 0.78 us | 0.54 us | 0.50 us | 0.84 us |
-| Codes picked, high and low | 10 and 12 | 3 and 4 | 4 and 3 | 7 and 11 |
-| gain_high_trimmed | 11.30 dB | 11.08 dB | 11.83 dB | 12.13 dB |
-| step_trimmed | 9.04 dB | 9.10 dB | 8.90 dB | 9.07 dB |
-| trim_cover_high | 1.30 dB | 1.15 dB | 1.60 dB | 2.16 dB |
-| trim_cover_low | 0.67 dB | 1.27 dB | 1.17 dB | 1.10 dB |
-| s11_trimmed | -9.35 dB | -7.70 dB (pending) | -8.95 dB | -9.98 dB |
+| Gain before trim, high range | 11.81 dB | 9.24 dB | 10.08 dB | 11.82 dB |
+| Gain before trim, low range | 3.18 dB | 0.41 dB | 1.16 dB | 3.41 dB |
+| flatness_high | 1.09 dB | 0.66 dB | 0.82 dB | 0.68 dB |
+| s11_high | -10.00 dB | -11.03 dB | -12.74 dB | -10.83 dB |
+| s11_low | -11.99 dB | -9.97 dB | -10.42 dB | -12.12 dB |
+| nf_high | 3.12 dB | 4.73 dB | 4.09 dB | 3.50 dB |
+| power_high (at the point) | 23.7 mW | 37.1 mW | 32.3 mW | 33.5 mW |
+| function (tran) | 0.21 dB | 2.77 dB | 1.95 dB | 0.40 dB |
+| settle_power_up | 1.80 us (pending) | 1.07 us (pending) | 1.09 us (pending) | 1.75 us (pending) |
+| settle_range | 0.62 us | 0.42 us | 0.39 us | 0.63 us |
+| Codes picked, high and low | 10 and 12 | 1 and 1 | 2 and 1 | 7 and 9 |
+| gain_high_trimmed | 11.28 dB | 11.48 dB | 12.02 dB | 12.09 dB |
+| step_trimmed | 8.97 dB | 9.25 dB | 9.03 dB | 8.90 dB |
+| trim_cover_high | 1.29 dB | 0.40 dB | 0.70 dB | 1.95 dB |
+| trim_cover_low | 0.56 dB | 0.18 dB | 0.26 dB | 1.14 dB |
+| s11_trimmed | -10.40 dB | -10.89 dB | -10.72 dB | -10.66 dB |
+| flatness_trimmed | 0.94 dB | 0.92 dB | 1.44 dB | 0.77 dB |
+| nf_trimmed | 3.22 dB | 4.24 dB | 3.69 dB | 3.45 dB |
 
-The two settling rows were run again at the four points after the tran
-bench began to time the drain against its operating point in each range
-(`signoff sim` of the tran bench at each point, as `make crossing` runs
-it). The other tran figures stayed the same to the last digit shown.
-
-The trim rows above came from the first trim bench, which picked each
-code from a sweep of all 16 codes. The trim bench was run again at the four
-points after the trim became the network-analyser procedure (the code-8
-measurement, the model's gain per code and at most two confirming
-measurements a range). It picked the same codes, with 2 or 3 measurements a
-range, and gave the same figures to the last digit shown.
-
-The trim covers both ranges at all four points, with 0.67 dB or more. The
-crossings spread the gain before trim less than the CI corners do (10.30
-to 11.82 dB against 9.25 to 11.91 dB in the high range), because the
-resistor sheet sets most of the gain. S11 at the picked codes misses only
-at ff, 85 C, 1.71 V, which the pending row s11_trimmed holds, and the
-power-up settling misses at ff with high R and C (1.29 us) as at ss, which
-the pending row settle_power_up holds. The nf_high miss at ss with low R
-and C (5.12 dB) comes from the low gain there before trim.
-
-An earlier crossing run on the schematic with estimated loads, before the
-range bias and the coils were changed, put the low-range target 0.08 dB
-inside code 15 at ff with high R and C. The halved range ratio lowered the
-low-range gain there, and the cover is now 1.10 dB.
+Every row holds at the four points except settle_power_up, which misses
+everywhere as in CI and stands in signoff/pending. The tightest figures
+are the low-range cover at ff (0.18 dB) and with low R and C (0.26 dB),
+and the flatness at the picked code with low R and C (1.44 dB). The power
+row is judged at tt, 1.8 V and 27 C only, and the 37.1 mW at ff, 85 C and
+1.71 V is given for the record.
 
 ## 2 Large-signal run
+
+The runs of this section were made on the first design and were not
+repeated on the second design.
 
 The large-signal run is the tran bench with a -20 dBm tone in both
 windows, at the points where the headroom is least, and at tt for
@@ -86,6 +72,9 @@ which leaves the cascodes 0.30 V, near the edge of saturation. M1 sits at
 0.2 V by design. These runs give no row of the specification.
 
 ## 3 Two-tone run
+
+The runs of this section were made on the first design and were not
+repeated on the second design.
 
 The two-tone run drives the low range at code 8 with two tones of equal
 available power at 1.00 and 1.01 GHz from the 50 ohm source. The
@@ -158,53 +147,43 @@ to twice, gave -2.17 dBm at ss, -40 C, 1.71 V and -0.44 dBm at tt.
 
 ## 4 Package run
 
-Every row of the specification is judged with Ls (0.35 nH) as the whole
+Every row of the specification is judged with Ls (0.45 nH) as the whole
 source return and no pad at rf_in. The top cell has two parameters for a
 package, both 0 by default: pad_capacitance, a capacitor from rf_in to
 vss, and src_bond_inductance, a lossless coil between Ls and vss. The
 package run sets 0.3 pF of pad and 0.5 nH of bond, and runs the sparam and
 noise benches bare and with the package at the two crossed CI points. It
 uses code 8 and the codes that the trim bench picked for the corner at
-27 C and 1.8 V (ss: 10 high and 12 low, ff: 3 high and 4 low). The
+27 C and 1.8 V (ss: 10 high and 12 low, ff: 1 high and 1 low). The
 high-range figures at the picked code come from the run at the high code,
 and the low-range figures from the run at the low code.
 
-The figures below come from `make package`, run once on the extracted core
-with the bias schematic, without mismatch samples. Gain is taken from the
-pin rf_in, so the pad does not enter it.
+The figures below come from `make package`, run once on the extracted
+second-design core with the bias schematic, without mismatch samples. Gain
+is taken from the pin rf_in, so the pad does not enter it.
 
 | Figure | Point | Code 8, bare | Code 8, package | Picked code, bare | Picked code, package |
 |---|---|---|---|---|---|
-| High-range gain at 1 GHz | ss, -40 C, 1.71 V | 11.91 dB | 11.41 dB | 11.29 dB (code 10) | 10.78 dB |
-| High-range gain at 1 GHz | ff, 85 C, 1.71 V | 9.25 dB | 8.85 dB | 11.08 dB (code 3) | 10.72 dB |
-| Low-range gain at 1 GHz | ss, -40 C, 1.71 V | 3.34 dB | 3.35 dB | 2.25 dB (code 12) | 2.28 dB |
-| Low-range gain at 1 GHz | ff, 85 C, 1.71 V | 0.65 dB | 0.73 dB | 1.98 dB (code 4) | 2.03 dB |
-| Flatness, high range | ss, -40 C, 1.71 V | 0.98 dB | 1.18 dB | 0.84 dB (code 10) | 1.14 dB |
-| Flatness, high range | ff, 85 C, 1.71 V | 1.22 dB | 0.52 dB | 2.00 dB (code 3) | 0.57 dB |
-| S11, high range | ss, -40 C, 1.71 V | -11.82 dB | -6.69 dB | -14.58 dB (code 10) | -7.26 dB |
-| S11, high range | ff, 85 C, 1.71 V | -12.84 dB | -9.43 dB | -7.71 dB (code 3) | -6.88 dB |
-| S11, low range | ss, -40 C, 1.71 V | -8.96 dB | -8.94 dB | -9.35 dB (code 12) | -9.79 dB |
-| S11, low range | ff, 85 C, 1.71 V | -9.58 dB | -9.74 dB | -8.90 dB (code 4) | -9.03 dB |
-| NF, high range | ss, -40 C, 1.71 V | 4.01 dB | 3.88 dB | 4.30 dB (code 10) | 4.10 dB |
-| NF, high range | ff, 85 C, 1.71 V | 5.87 dB | 5.73 dB | 4.79 dB (code 3) | 4.79 dB |
+| High-range gain at 1 GHz | ss, -40 C, 1.71 V | 11.81 dB | 10.04 dB | 11.28 dB (code 10) | 9.49 dB |
+| High-range gain at 1 GHz | ff, 85 C, 1.71 V | 9.24 dB | 7.70 dB | 11.48 dB (code 1) | 10.05 dB |
+| Flatness, high range | ss, -40 C, 1.71 V | 1.09 dB | 2.80 dB | 0.94 dB (code 10) | 2.67 dB |
+| Flatness, high range | ff, 85 C, 1.71 V | 0.66 dB | 1.78 dB | 0.92 dB (code 1) | 2.29 dB |
+| S11, high range | ss, -40 C, 1.71 V | -10.00 dB | -5.43 dB | -10.40 dB (code 10) | -5.67 dB |
+| S11, high range | ff, 85 C, 1.71 V | -11.03 dB | -7.15 dB | -11.15 dB (code 1) | -6.06 dB |
+| S11, low range | ss, -40 C, 1.71 V | -11.99 dB | -12.09 dB | -11.15 dB (code 12) | -12.32 dB |
+| S11, low range | ff, 85 C, 1.71 V | -9.97 dB | -10.08 dB | -10.89 dB (code 1) | -11.06 dB |
+| NF, high range | ss, -40 C, 1.71 V | 3.12 dB | 3.79 dB | 3.22 dB (code 10) | 3.91 dB |
+| NF, high range | ff, 85 C, 1.71 V | 4.73 dB | 5.48 dB | 4.24 dB (code 1) | 4.90 dB |
 
-The package breaks the input match of the high range. S11 rises at the top
-of the band and reaches -6.69 dB at 2 GHz at ss and code 8, against -11.82 dB
-bare, and -7.26 dB and -6.88 dB at the picked codes, so s11_high and
-s11_trimmed would both miss. The two parts add. At ss, -40 C, 1.71 V and
-code 8 the pad alone gives -9.58 dB and the bond alone -8.25 dB in the
-high range, and the pad alone brings the low range to -8.10 dB (one extra
-run of the sparam bench with each part). The bond costs 0.35 to 0.51 dB of
-high-range gain at 1 GHz, which the trim takes back only if it measures
-the packaged part, as the production trim does. It also moves the
-flatness, which improves at ff (2.00 dB bare at code 3, 0.57 dB with the
-package) and worsens at ss (0.84 to 1.14 dB at code 10). The noise figure
-falls by 0.2 dB at most, and the low-range S11 stays between -8.68 and
--9.79 dB with both parts.
-
-A package with a bond of this size would need Ls reduced by about the
-bond inductance and the pad taken into the input match, which was not
-tried. The run gives no row of the specification.
+The package breaks the high range. S11 reaches -5.43 dB at ss and code 8,
+the gain falls by 1.4 to 1.8 dB, the flatness rises to 2.8 dB and the
+noise figure rises by 0.7 dB, to 5.48 dB at ff and code 8. The same run
+on the first design cost about 0.4 dB of gain, and the cause of the larger
+loss here was not analysed. The low range keeps its match. A package with a bond
+of this size needs Ls reduced by the bond inductance and the pad taken into
+the input match, which was not tried. The datasheet states the bonding and
+pad that the rows hold with, and the run gives no row of the
+specification.
 
 ## 5 Well junction
 
@@ -212,26 +191,25 @@ Magic does not extract the junction between the follower's p-well, which
 is tied to the follower source, and its deep n-well, which is tied to vdd.
 The well junction bench (benches/well_junction.sp) is the sparam bench
 with a fixed capacitance from the extracted follower source to vdd. Its
-default of 0.1 pF is close to the kit's pw2dn junction of the drawn well
-at zero bias (a 22.0 x 8.2 um hole, 91 fF at tt and 106 fF at ss) and above
-its value at the 1 V or so of reverse bias in operation (67 fF at tt).
+default of 0.1 pF is close to the kit's pw2dn junction of the first
+design's drawn well at zero bias (91 fF at tt and 106 fF at ss). The
+second design's follower is three times as wide, so its junction is likely
+larger. Its drawn well was not measured, and the run was not repeated with
+a larger value.
 
 The figures below come from `make well-junction`, run once on the extracted
-core with the bias schematic, at the points where flatness and gain are
-worst, at code 8 and at the picked high-range code. Each pair is the run
-with 0 pF and with 0.1 pF.
+second-design core with the bias schematic, at the points where flatness
+and gain are worst, at code 8 and at the picked high-range code. Each pair
+is the run with 0 pF and with 0.1 pF.
 
-| Figure | ss, -40 C, 1.71 V, code 8 | ss, code 10 | ff, 85 C, 1.71 V, code 8 | ff, code 3 |
+| Figure | ss, -40 C, 1.71 V, code 8 | ss, code 10 | ff, 85 C, 1.71 V, code 8 | ff, code 1 |
 |---|---|---|---|---|
-| High-range gain at 1 GHz | 11.91 / 11.91 dB | 11.29 / 11.29 dB | 9.25 / 9.25 dB | 11.08 / 11.07 dB |
-| Flatness, high range | 0.98 / 0.97 dB | 0.84 / 0.83 dB | 1.22 / 1.21 dB | 2.00 / 1.99 dB |
-| S11, high range | -11.82 / -11.82 dB | -14.58 / -14.58 dB | -12.84 / -12.84 dB | -7.71 / -7.71 dB |
-| S11, low range | -8.96 / -8.97 dB | -9.23 / -9.24 dB | -9.58 / -9.59 dB | -8.58 / -8.58 dB |
+| High-range gain at 1 GHz | 11.813 / 11.811 dB | 11.277 / 11.275 dB | 9.237 / 9.235 dB | 11.478 / 11.477 dB |
+| Flatness, high range | 1.090 / 1.091 dB | 0.937 / 0.939 dB | 0.663 / 0.654 dB | 0.918 / 0.919 dB |
+| S11, high range | -9.995 / -9.980 dB | -10.401 / -10.389 dB | -11.032 / -11.032 dB | -11.149 / -11.138 dB |
+| S11, low range | -11.989 / -12.002 dB | -11.587 / -11.600 dB | -9.972 / -9.972 dB | -10.890 / -10.890 dB |
 
-The junction moves the gain by 0.002 dB at most, the flatness by 0.015 dB
-(it improves slightly), and S11 by 0.01 dB, because 0.1 pF is about 800 ohm
-at 2 GHz on a node that the follower drives at about 17 ohm. Leaving it out
-of the extraction does not change any row. Note that the flatness of the
-high range at ff and code 3, the code picked there, is 2.00 dB, above the
-1.5 dB that flatness_high holds at code 8.
-
+The junction moves the gain by 0.002 dB at most, the flatness by 0.009 dB
+and S11 by 0.016 dB, because 0.1 pF is about 800 ohm at 2 GHz on a node
+that the follower drives at a few ohms. Leaving it out of the extraction
+does not change any row at 0.1 pF.

@@ -208,3 +208,24 @@ made both worse, and Ls of 0.3 nH worsened flatness.
 Fix: M1 at 840 um for about the same current, which helped S11 and the NF
 at 2 GHz, with Lg retuned to 2.4 nH after the bleed. S11 at code 8 still
 reaches -8.07 dB at ss, 85 C, 1.71 V (doc/design_review.rst, F3).
+
+## 18. The range shunt's strip could not be drawn
+
+The schematic's range shunt was a 2.85 um res_high_po strip of 0.3 um. The
+kit's generator draws no strip shorter than 0.5 um, and Magic flags its
+strips up to that length (P+poly.1a), so the LNA's layout could not match
+the schematic in LVS.
+
+Fix: the strip was lengthened, first to 0.55 um, the shortest that draws
+clean.
+
+## 19. Extraction moved the low range's trim off centre
+
+With the 0.55 um range shunt the low-range cover read 0.31 dB at ss and
+0.65 dB at ff on the schematic with estimated loads, but -0.07 dB at ff on
+the extracted core, where code 0 of a fast part fell short of 3 dB.
+
+Fix: the range shunt was lengthened to 1 um, which raises the low range's
+gain. The cover then reads 0.18 dB at ff and 0.56 dB at ss on the
+extracted core.
+

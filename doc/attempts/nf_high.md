@@ -38,21 +38,22 @@ change is reviewed (doc/design_review.rst, section 5) but not built, and
 
 ## Second design
 
-The second design is a schematic in spice/second with estimated plate and
-wire loads, run with benches/second.toml (`make second`). Its attempts
-follow, each the worst over the band at code 8. The first two were run
-with the noise bench at single points, the last with `make second` at
-every corner and row point.
+Attempts 4a to 4c were made on the second design's schematic with
+estimated plate and wire loads, before it was drawn, with the noise bench
+at single points (4a, 4b) and at every corner and row point (4c). Attempt
+4d is the drawn design. Each figure is the worst over the band at code 8.
 
 | Attempt | Change | tt, 27 C, 1.8 V | ff, 85 C, 1.71 V |
 |---|---|---|---|
 | 4a | M1 1120 um at about 10 mA, drain-shunt trim, filtered trim lines, follower 400 um | 3.99 dB | 4.95 dB |
 | 4b | 4a with M1 840 um at the same current, follower 600 um, RL 75 ohm | not run | 4.66 dB |
 | 4c | 4b with a PMOS bleed under RL of 117 ohm, range shunt, Lg 2.4 nH | 3.73 dB | 4.77 dB |
+| 4d | M1 at 11.4 mA, RL 107 ohm, Lg 2.8 nH, drawn and extracted (the landed design) | 3.69 dB | 4.73 dB |
 
 Attempt 4b met the noise target but not the trim's reach at ff's code 0
-(11.49 dB against 12.45 dB, doc/design_review.rst, F2). Attempt 4c meets
-both on the schematic, with nf_high at 4.77 dB and the NF at the picked
-codes at 4.36 dB at worst. The first core cost 0.2 to 0.3 dB from plates
-and extraction, which puts the drawn second design near 5.0 dB, so it is
-not yet drawn. The row stays pending with the first design's drawn figure.
+(11.49 dB against 12.45 dB, doc/design_review.rst, F2). Attempt 4c met
+both on the schematic. Attempt 4d is the landed design, drawn and
+extracted, from the whole `signoff run signoff/mirga.toml`: nf_high reads
+4.73 dB at worst and 3.69 dB at tt, 27 C, 1.8 V, and the NF at the picked
+codes 4.24 dB at worst. The row is met. Its margin of 0.27 dB is under the
+0.3 dB that the review asked for.
