@@ -425,7 +425,8 @@ The review of the second design (F1 to F4 of the plan's review) asked for
 runs before the arrays are drawn. The second design was built as a
 schematic with estimated loads and run at every corner, plus single sparam
 runs at codes 0 and 15. The table gives each answer. F1 and F3 are still
-open on the schematic, so the arrays are not drawn.
+open on that schematic, which is why the arrays were not drawn then.
+Section 9 gives their state on the drawn design.
 
 .. list-table::
    :header-rows: 1
