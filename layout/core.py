@@ -167,12 +167,7 @@ class Plan:
     def feet(self, widths=None):
         """{block: (ohms, x)}: from each block's vss pin down to the vss strap's
         centre line, and where it lands on that line."""
-        widths = dict(widths or {})
-        for name, width in widths.items():
-            if name not in STRAP_NAMES:
-                raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
-            if not width > 0:
-                raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+        widths = shapes.strap_widths(widths, STRAP_NAMES)
         column = widths.get("column", VSS_COLUMN[1] - VSS_COLUMN[0])
         strip = widths.get("strip", self.width - self.strip_x0())
         rail_y = self.lna_pins["vss"][1][1]

@@ -625,6 +625,15 @@ def heads(device_cell, origin, least=0.5):
     return tuple(widened)
 
 
+def resistor(cell, device, x):
+    """A resistor of the top row at x, its south head stacked up to met4."""
+    origin = (x, RES_Y)
+    place(cell, device, origin)
+    south, north = heads(device, origin)
+    stack_fill(cell, "met1", "met4", *south)
+    return south, north
+
+
 def channel(cell, generated, east_join):
     """Tracks, bypass straps, Rgb and the vcas and gate_b drops."""
     starts = {"vgate": GATE_BIAS_END, "range": PASS_X - GATE_DROP[0], "vcas": VCAS_STACK[0],
@@ -920,22 +929,14 @@ FEEDBACK_TAB = (TOP_Y + 9.0, TOP_Y + 11.0)
 def spare_slot(cell, generated, shunt_rise, low_mid):
     """Rbleed, Rshunt, Rrange and Rlow, west to east, each head taken to its net."""
     # Rbleed: bleed_gate down to the bleed line, vbleed up to the pin
-    device = generated[BLEED_RES.name]
-    origin = (BLEED_RES_X, RES_Y)
-    place(cell, device, origin)
-    south, north = heads(device, origin)
-    stack_fill(cell, "met1", "met4", *south)
+    south, north = resistor(cell, generated[BLEED_RES.name], BLEED_RES_X)
     rectangle(cell, "met4", south[0], BLEED_GATE_LINE[0], south[2], south[3])
     stack_fill(cell, "met1", "met2", *north)
     rectangle(cell, "met2", north[0], north[1], north[2], VBLEED_LINE[1])
     rectangle(cell, "met2", north[0], VBLEED_LINE[0], EAST, VBLEED_LINE[1])
 
     # Rshunt: shunt_mid down to Mshunt, feedback_drain to Cfd
-    device = generated[SHUNT_RES.name]
-    origin = (SHUNT_RES_X, RES_Y)
-    place(cell, device, origin)
-    south, north = heads(device, origin)
-    stack_fill(cell, "met1", "met4", *south)
+    south, north = resistor(cell, generated[SHUNT_RES.name], SHUNT_RES_X)
     rectangle(cell, "met4", shunt_rise[0], SHUNT_MID_LINE[0], shunt_rise[1], south[3])
     stack_fill(cell, "met1", "met3", *north)
     rectangle(cell, "met3", (COLUMNS - 2) * MIM_PITCH + MIM_PLATE - 0.5, FEEDBACK_TAB[0],
@@ -943,22 +944,14 @@ def spare_slot(cell, generated, shunt_rise, low_mid):
     rectangle(cell, "met3", north[0], north[1], north[2], FEEDBACK_TAB[1])
 
     # Rrange: range down to its track, low_gain up to the pin
-    device = generated[RANGE_RES.name]
-    origin = (RANGE_RES_X, RES_Y)
-    place(cell, device, origin)
-    south, north = heads(device, origin)
-    stack_fill(cell, "met1", "met4", *south)
+    south, north = resistor(cell, generated[RANGE_RES.name], RANGE_RES_X)
     rectangle(cell, "met4", south[0], track("range")[0], south[2], south[3])
     drop_to_track(cell, south[0], south[2], "range")
     stack_fill(cell, "met1", "met2", *north)
     rectangle(cell, "met2", north[0], LOW_GAIN_LINE[0], EAST, LOW_GAIN_LINE[1])
 
     # Rlow: low_mid down to Mlow, feedback_drain up to Cfd
-    device = generated[LOW_RES.name]
-    origin = (LOW_RES_X, RES_Y)
-    place(cell, device, origin)
-    south, north = heads(device, origin)
-    stack_fill(cell, "met1", "met4", *south)
+    south, north = resistor(cell, generated[LOW_RES.name], LOW_RES_X)
     rectangle(cell, "met4", low_mid[0], low_mid[1], low_mid[2], south[3])
     stack_fill(cell, "met1", "met3", *north)
     rectangle(cell, "met3", north[0], north[1], north[2], TOP_Y + MIM_PITCH + 0.5)
@@ -1050,12 +1043,7 @@ def ground_paths(widths=None):
     """[(name, ohms)] of the worst path from each vss ring and bypass plate to
     the vss pin. widths sets the width in um of named straps (STRAP_NAMES) in
     place of the drawn ones, to see what a narrower strap costs."""
-    widths = dict(widths or {})
-    for name, width in widths.items():
-        if name not in STRAP_NAMES:
-            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
-        if not width > 0:
-            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    widths = shapes.strap_widths(widths, STRAP_NAMES)
     plate = widths.get("input plate", INPUT_PLATE[1] - INPUT_PLATE[0])
     via3 = 2 * VIA_ARRAY_OHMS
     paths = []

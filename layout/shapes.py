@@ -162,8 +162,8 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
 
-def cut_fill(cell, lower, upper, x0, y0, x1, y1):
-    """As many cuts between two conductors as fit in a box, with their pads inside it."""
+def cut_grid(lower, upper, x0, y0, x1, y1):
+    """Columns and rows of cuts between two conductors that fit in a box with their pads."""
     _, size, space, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
     side = max(lower_enclosure[0], upper_enclosure[0])
     end = max(lower_enclosure[1], upper_enclosure[1])
@@ -171,6 +171,23 @@ def cut_fill(cell, lower, upper, x0, y0, x1, y1):
     pitch = size + space
     columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
     rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
+    return columns, rows
+
+
+def strap_widths(widths, names):
+    """Straps given a width in place of the drawn one, each checked against names."""
+    widths = dict(widths or {})
+    for name, width in widths.items():
+        if name not in names:
+            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(names)}")
+        if not width > 0:
+            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    return widths
+
+
+def cut_fill(cell, lower, upper, x0, y0, x1, y1):
+    """As many cuts between two conductors as fit in a box, with their pads inside it."""
+    columns, rows = cut_grid(lower, upper, x0, y0, x1, y1)
     if columns < 1 or rows < 1:
         raise ValueError(f"no {lower}-{upper} cut fits in {(x0, y0, x1, y1)}")
     cut_array(cell, lower, upper, snap((x0 + x1) / 2), snap((y0 + y1) / 2), columns, rows)
@@ -238,13 +255,7 @@ ARRAY_FLOOR = 0.15
 
 def fill_cuts(lower, upper, x0, y0, x1, y1):
     """Number of cuts that cut_fill puts in a box, zero where none fits."""
-    _, size, space, lower_enclosure, upper_enclosure = CUTS[(lower, upper)]
-    side = max(lower_enclosure[0], upper_enclosure[0])
-    end = max(lower_enclosure[1], upper_enclosure[1])
-    margin_x, margin_y = (end, side) if x1 - x0 >= y1 - y0 else (side, end)
-    pitch = size + space
-    columns = int((x1 - x0 - 2 * margin_x + space) / pitch + 1e-6)
-    rows = int((y1 - y0 - 2 * margin_y + space) / pitch + 1e-6)
+    columns, rows = cut_grid(lower, upper, x0, y0, x1, y1)
     return max(columns, 0) * max(rows, 0)
 
 

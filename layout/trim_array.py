@@ -492,12 +492,7 @@ def ground_paths(widths=None):
     """[(name, ohms)] of the worst path from each vss ring and bottom plate to
     the vss pin. widths sets the width in um of named straps (STRAP_NAMES) in
     place of the drawn ones, to see what a narrower strap costs."""
-    widths = dict(widths or {})
-    for name, width in widths.items():
-        if name not in STRAP_NAMES:
-            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(STRAP_NAMES)}")
-        if not width > 0:
-            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    widths = shapes.strap_widths(widths, STRAP_NAMES)
     band = widths.get("band", VSS_BAND_TOP)
     trunk = widths.get("trunk", FIELD_EAST - VSS_EAST_X)
     north = widths.get("north", NORTH_WIDTH)
