@@ -174,17 +174,6 @@ def cut_grid(lower, upper, x0, y0, x1, y1):
     return columns, rows
 
 
-def strap_widths(widths, names):
-    """Straps given a width in place of the drawn one, each checked against names."""
-    widths = dict(widths or {})
-    for name, width in widths.items():
-        if name not in names:
-            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(names)}")
-        if not width > 0:
-            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
-    return widths
-
-
 def cut_fill(cell, lower, upper, x0, y0, x1, y1):
     """As many cuts between two conductors as fit in a box, with their pads inside it."""
     columns, rows = cut_grid(lower, upper, x0, y0, x1, y1)
@@ -251,6 +240,17 @@ def describe(cell, pins):
 SHEET_OHMS  = {"li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
 CUT_OHMS    = {"mcon": 9.3, "via": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 ARRAY_FLOOR = 0.15
+
+
+def strap_widths(widths, names):
+    """Straps given a width in place of the drawn one, each checked against names."""
+    widths = dict(widths or {})
+    for name, width in widths.items():
+        if name not in names:
+            raise KeyError(f"no strap named {name!r}; the straps are {', '.join(names)}")
+        if not width > 0:
+            raise ValueError(f"strap {name!r} needs a width above zero, not {width!r}")
+    return widths
 
 
 def fill_cuts(lower, upper, x0, y0, x1, y1):
