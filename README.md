@@ -124,7 +124,7 @@ pair of bit 1 on the bit 2 lines, and LVS must catch it.
 This is the second design of MIRGA. The first design, a feedback trim by
 Rf alone with M1 at 4.8 mA, missed nf_high at 5.87 dB, and its review,
 the answers to it and the redraw are recorded in doc/design_review.rst
-(sections 6 to 8), doc/attempts/ and doc/failures.md. The crossing,
+(sections 6 to 9), doc/attempts/ and doc/failures.md. The crossing,
 large-signal, two-tone, package and well junction runs are make targets
 outside CI, and their results are in doc/crossing.md, where the runs not
 repeated on the second design say so.

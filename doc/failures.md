@@ -229,3 +229,17 @@ Fix: the range shunt was lengthened to 1 um, which raises the low range's
 gain. The cover then reads 0.18 dB at ff and 0.56 dB at ss on the
 extracted core.
 
+## 20. The transient bench took 20 minutes a point on the drawn core
+
+The tran bench measured the gain in one 3.1 us run from power-up with a
+20 ps step, so that the 1 GHz tone in its two windows was resolved. On the
+extracted second-design core, with 192 devices and about 12 pF of wiring,
+each point took about 20 minutes at eight runs side by side, which would
+have put CI far past its 30 minutes.
+
+Fix: the bench solves each range's operating point and takes the gain in
+two 120 ns runs at 20 ps that start from that settled state, with the
+power from the high range's operating point. Power-up and the range change
+are still timed from 0 V in runs without the tone at a 1 ns step. A point
+now takes about a minute.
+
