@@ -240,6 +240,8 @@ have put CI far past its 30 minutes.
 Fix: the bench solves each range's operating point and takes the gain in
 two 120 ns runs at 20 ps that start from that settled state, with the
 power from the high range's operating point. Power-up and the range change
-are still timed from 0 V in runs without the tone at a 1 ns step. A point
-now takes about a minute.
+are still timed from 0 V in runs without the tone at a 1 ns step. On the
+first design's core five points then took five minutes one after another,
+and the whole signoff run of the drawn second design took under ten
+minutes for all its rows.
 
