@@ -49,8 +49,14 @@ a diode of the bleed's finger gives vbleed, and a supply divider with a
 flipped follower gives vcm. Every branch is forced from iref, so the block
 has no zero-current state and needs no start-up circuit.
 
-Lg (2.8 nH) and Ls (0.45 nH) are lumped coils with a Q of 8 at 1 GHz. They
-are placed outside the drawn core, because Magic extracts no inductance.
+Lg (2.8 nH) and Ls (0.45 nH) are lumped coils, each an inductor in series
+with a fixed resistance (2.2 and 0.35 ohm), so their Q is 8 at 1 GHz, 2.4
+at 0.3 GHz and 16 at 2 GHz. Every row holds with that loss. With coils
+whose Q at 1 GHz is 8 but whose loss falls more slowly toward 0.3 GHz (a Q
+rising as the square root of frequency, or a Q of 8 across the band) the
+high-range flatness fails, and with a Q of 8 up to 2 GHz the noise figure
+fails as well. The coils are placed outside the drawn core, because Magic
+extracts no inductance.
 The drawn core mirga_core contains the LNA, both trim arrays and the
 buffer, and the bias block stays a schematic with estimated wire loads.
 
@@ -122,9 +128,9 @@ vss       ground     0 V              south  ground strap
 
 The design is specified and simulated under the conditions below.
 
-=========================  ============================================================
+=========================  ====================================================================================
 Condition                  Value
-=========================  ============================================================
+=========================  ====================================================================================
 Supply vdd                 1.71 to 1.89 V, 1.8 V typical
 Temperature                -40 to 85 C, 27 C typical
 Band                       0.3 to 2 GHz
@@ -133,9 +139,10 @@ Load at rf_out             100 ohm
 Reference current at iref  100 uA at 27 C, scaled by T / 300.15 K, flowing into the pin
 Control pins               static, driven to 0 V or vdd
 Trim                       once per part at 27 C and 1.8 V, then held
+Coils Lg and Ls            2.8 and 0.45 nH, each in series with a fixed 2.2 and 0.35 ohm (Q of 8 at 1 GHz)
 Source return              Ls (0.45 nH) as the whole return, bond wire included
 Pad at rf_in               none
-=========================  ============================================================
+=========================  ====================================================================================
 
 The reference current comes from a constant-gm generator on the host chip.
 The benches make it with a behavioural current source of the simulator
@@ -483,6 +490,7 @@ its elements.
 Element                    Form in the model
 =========================  ==============================================================
 Lg, Ls                     coil of the top cell, L in series with its loss at a Q of 8
+                           at 1 GHz
 Cin                        capacitor, with the bottom-plate capacitance on the input
 Rgb                        conductance from the gate to AC ground
 M1                         gm and a transcapacitance, gmb, gds, Cgs, Cgd to the cascode node

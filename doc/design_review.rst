@@ -680,4 +680,9 @@ of each case, with its figure from that run unless it names another.
      - G2 to G5 are built as section 8 gives. G3's settling is open with
        W5. G6: the trim strips of 1 um are drawn by hand and match in LVS.
      - As in section 8
+   * - L1
+     - The coils' loss is a fixed series resistance, a Q of 8 at 1 GHz. A
+       loss falling more slowly toward 0.3 GHz fails flatness_high; a Q of
+       8 to 2 GHz fails nf_high.
+     - Datasheet sections 1 and 3
 

@@ -186,7 +186,7 @@ The table below lists where each part lives.
 | spice/buffer.spice | source follower, sink and MIM coupling |
 | spice/core.spice | mirga_core, the drawn cell |
 | spice/bias.spice | mirga_bias, the cascode mirror and bias levels, with estimated wire loads |
-| spice/coils.spice | Lg and Ls as lumped coils with a Q of 8 |
+| spice/coils.spice | Lg and Ls as lumped coils with a Q of 8 at 1 GHz, with a fixed series resistance |
 | spice/mirga.spice | the top cell, which the decks include, with its package parameters (0 by default) |
 | layout/ | gdstk drawing of the core: lna.py, trim_array.py, buffer.py, their assembly core.py, shared shapes and rows, and the kit's devices through Magic |
 | benches/ | sparam, noise, stability, control drive and tran decks, the core's own sparam deck, the large-signal, two-tone and well junction decks, and crossing.toml for the runs outside CI |
