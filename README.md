@@ -169,10 +169,10 @@ OPEN means that everything that failed is on the pending list.
 
 `.ci/run` checks for the tools, installs the Python packages, prints
 `signoff/pending` and calls `make test`. On a clean clone on the 8-core
-machine here, with an empty HOME, the last CI run printed 909 s (15
-minutes 9 seconds) for `make test`. Of that, the rows of
-signoff/mirga.toml on the extracted core took 581 s and its two planted
-faults 215 s. The Python packages were already installed, so pip had
+machine here, with an empty HOME, the last CI run printed 1128 s (18
+minutes 48 seconds) for `make test`. Of that, the rows of
+signoff/mirga.toml on the extracted core took 686 s and its two planted
+faults 297 s. The Python packages were already installed, so pip had
 nothing to fetch.
 
 ## 5 Files
