@@ -51,12 +51,12 @@ has no zero-current state and needs no start-up circuit.
 
 Lg (2.8 nH) and Ls (0.45 nH) are lumped coils, each an inductor in series
 with a fixed resistance (2.2 and 0.35 ohm), so their Q is 8 at 1 GHz, 2.4
-at 0.3 GHz and 16 at 2 GHz. Every row holds with that loss. With coils
-whose Q at 1 GHz is 8 but whose loss falls more slowly toward 0.3 GHz (a Q
-rising as the square root of frequency, or a Q of 8 across the band) the
-high-range flatness fails, and with a Q of 8 up to 2 GHz the noise figure
-fails as well. The coils are placed outside the drawn core, because Magic
-extracts no inductance.
+at 0.3 GHz and 16 at 2 GHz. The rows of section 4 are measured with that
+loss. With coils whose Q at 1 GHz is 8 but whose loss falls more slowly
+toward 0.3 GHz (a Q rising as the square root of frequency, or a Q of 8
+across the band) the high-range flatness fails, and with a Q of 8 up to
+2 GHz the noise figure fails as well. The coils are placed outside the
+drawn core, because Magic extracts no inductance.
 The drawn core mirga_core contains the LNA, both trim arrays and the
 buffer, and the bias block stays a schematic with estimated wire loads.
 
